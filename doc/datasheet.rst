@@ -1,0 +1,134 @@
+bhatherm datasheet
+==================
+
+bhatherm is an on-die temperature sensor for SKY130. Two pnp_05v5 transistors
+are biased at a 1:7 current ratio by a dual-mode front end, and a first-order
+charge-balancing ΔΣ modulator converts μ = αΔVBE / (VBE + αΔVBE) into a
+ones-count over a conversion of 4096 clocks. The reading is T = A·μ + B with one
+offset trim at 25 °C. The front end follows "A 210nW BJT-based Temperature
+Sensor with an Inaccuracy of ±0.15 °C (3σ) from −15 °C to 85 °C" (Someya et
+al., Symposium on VLSI Technology and Circuits, 2022), section Proposed
+Design: one reconfigurable circuit first runs as a PTAT bias loop and samples
+its gate voltage on a capacitor, then becomes the BJT core that makes VBE and
+ΔVBE from the held currents.
+
+Every figure below names the run that produced it and whether it comes from
+the schematic or the model. No block is drawn yet, so no figure comes from an
+extracted layout.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, shared with switching logic
+   * - clk
+     - in
+     - 20 kHz clock, 50 % duty cycle
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - en
+     - in
+     - conversions run while high
+   * - trim[7:0]
+     - in
+     - static signed offset in counts
+   * - dout[11:0]
+     - out
+     - ones-count of the last conversion plus trim, saturated to 0 to 4095
+   * - valid
+     - out
+     - high for one clock at the end of every conversion
+   * - bs
+     - out
+     - bitstream, for test
+
+Operation
+---------
+
+Every clock is one modulator cycle of two phases, phi1 while clk is high and
+phi2 while clk is low. After a rising clk edge the clock generator produces,
+in this order: phi2e falls and opens the integration capacitors, a strobe
+pulse fires the comparator on the held OTA output, phi2 falls and undoes the
+front end's current swap, ckc rises and clocks the controller, and phi1e and
+phi1 rise. The comparator fires only at the end of a modulator cycle. Its
+decision is held in a latch that passes it to the DAC and the front end while
+ckc is high, so every control signal changes while all phi2 switches are
+open.
+
+After reset, or when en rises, the front end runs in pre-charge for 40 clocks
+while the integrator is held in reset. A conversion then lasts 4096 clocks.
+Clock k of a conversion is a pre-charge clock when k mod 10 = 0, so a
+conversion holds 410 pre-charges and 3686 modulator cycles. Clock 0 also
+empties the integrator, so every conversion is incremental. In a pre-charge
+clock the front end runs as its bias loop with the hold switch closed, and
+the DAC and integrator are idle.
+
+For bs = 0 the front end swaps its currents while phi2 is high. e_r steps down
+and e_l up by ΔVBE, and the 27 unit capacitors on each side move
+2·27·C_u·ΔVBE into the integrator. For bs = 1 the two VBE units on each side
+move −2·2·C_u·VBE, with VBE that of Q_L at the single unit current. α = 27/2.
+
+Bias current
+------------
+
+In pre-charge the single unit current I_B flows through R_BIAS into Q_L, and
+seven units flow into Q_R. The loop amplifier drives the unit gates until
+n_l equals e_r, which sets I_B·R_BIAS = VT·ln 7. R_BIAS is four strips of
+res_xhigh_po, about 1.0 MΩ, so I_B is about 50 nA at 25 °C (50.96 nA in the
+supply bench at tt, schematic). The original design used 5 nA and 10 MΩ. A
+tenfold current was chosen because the emitter of the single-unit branch
+must charge about 1.5 pF of DAC capacitance through r_e = VT/I_B. At 50 nA,
+r_e is about 0.5 MΩ and τ about 0.75 µs, so a 25 µs phase is more than 30 τ.
+A larger current also keeps leakage into the emitters at 85 °C small against
+I_B.
+
+Hold capacitor
+--------------
+
+Each unit source runs at gm/I of about 8 /V, so a 1 % change of the held
+current is 1.25 mV on vg. C_s is a 5 pF MIM capacitor (50 × 50 µm) from vg to
+vdd, about 6.5 pF with the gates on vg. The charge budget for a 1 % change
+over a 0.5 ms hold is therefore 8 fC, or 16 pA of leakage, and 8 pA is
+allotted. C_s goes to vdd rather than to vss so that a supply step within a
+hold leaves the VSG of every source unchanged. The hold switch is a
+bootstrapped T-switch whose middle node a follower of vg drives while it is
+open.
+
+Departures from the original design
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Original
+     - Here
+     - Reason
+   * - 180 nm BCD at 1.25 V
+     - SKY130 at 1.62 to 1.98 V
+     - target process and a supply shared with logic
+   * - I_B = 5 nA, R_BIAS = 10 MΩ
+     - I_B about 50 nA, R_BIAS about 1 MΩ
+     - DAC settling at 20 kHz and leakage at 85 °C
+   * - one 2 ms pre-charge per conversion
+     - 2 ms at start, then one clock in ten
+     - SKY130 hold leakage when hot
+   * - tracking ΔΣ with K from 1 to 19
+     - first-order charge balancing with fixed α = 27/2
+     - a fixed ratio keeps the logic small, and the tracking loop can follow
+   * - current-reuse OTA
+     - fully differential folded cascode with CMFB, CDS kept
+     - gain and common-mode control at 1.62 V
+   * - PMOS T-switches biased by a replica of VBE
+     - T-switches with driven middle nodes, no replica
+     - the vg follower and vcm serve the same purpose
+   * - 5 kHz clock, 50 ms conversion
+     - 20 kHz, 4096 clocks
+     - conversion time

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit existed, against the
+requirements alone. Each finding below was worked as a concrete case. The
+table keeps the failing case, its severity, the fix taken and the test or run
+that covers it. A finding whose test is not built yet names the open item in
+the pending list that holds it. Findings R1 to R12 come from the first
+review, S1 and S2 from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With top plates reset to vcm, every active unit carries C_u times the
+       OTA offset. About 1.6 °C per mV at 25 °C, and 1.3 °C after trim for
+       the worst of 20 seeds at 85 °C.
+     - serious
+     - The integrator keeps correlated double sampling. The OTA runs in unity
+       gain in phi1 with the top plates on its inputs and C_int floating.
+     - the model's OTA offset from mismatch runs and trimmed_error over 20
+       seeds (pending: model)
+   * - R2
+     - The hold switch's outer terminal is undriven in core mode and stands
+       off about 0.8 V. A minimum nfet leaks about 0.1 nA at 85 °C, a 5 %
+       current change in one hold.
+     - serious
+     - A follower of vg drives the middle node and the bootstrap of the
+       T-switch while it is open. The start-up device is long-channel.
+     - hold_droop at 85 °C at every corner, loop amplifier off
+   * - R3
+     - A single-stage loop amplifier of 40 to 45 dB leaves 2 to 6 mV at its
+       input across the supply range, 0.25 to 0.9 °C against 0.1 °C.
+     - serious
+     - Loop amplifier gain of 60 dB or more at every corner.
+     - supply_shift at every corner, bias_loop printing the gain and the
+       input error at 1.62 and 1.98 V
+   * - R4
+     - Controller outputs changed on the edge that ends phi2, a few ns before
+       the capacitors opened, about 0.1 °C per ns.
+     - serious
+     - The controller runs on ckc, which rises in the gap after phi2 and
+       phi2e fall. Inside the front end the hold switch opens before the
+       bypass and the routes change.
+     - clkgen bench (order and spacing at every corner) and function_corners
+   * - R5
+     - OTA stability was benched only in phi2. With feedback factors up to 1
+       in phi1, reset and VBE cycles, a design tuned for phi2 falls to about
+       20 degrees.
+     - serious
+     - Compensation for a feedback factor of 1.
+     - ota_loop, worst of phi1, phi2 with bs = 0 and 1, and reset, for the
+       differential and common-mode loops
+   * - R6
+     - Summing-node leakage integrates over the whole conversion. 1 pA
+       differential is 1.6 counts (0.26 °C), only when hot.
+     - serious
+     - Long-channel T-switches whose middle node sits at vcm when open.
+     - settle printing the summing-node leakage at every corner
+   * - R7
+     - The trimmed-error budget used wrong factors for errors that scale with
+       VT, for the curvature and for quantisation.
+     - serious
+     - Budget redone with linear addition, alpha = 27/2.
+     - trimmed_error over 20 seeds at every corner (pending: model)
+   * - R8
+     - ngspice drops the temperature coefficient of res_xhigh_po, so A and B
+       fitted on simulation read -1.3 °C at 85 °C on silicon.
+     - serious
+     - The model restores the coefficient for the accuracy rows and leaves it
+       out when it replays a transistor run.
+     - a resistor bench at two temperatures and the model (pending: model)
+   * - R9
+     - A 1024-clock whole-circuit run would take 30 to 90 minutes.
+     - serious
+     - 256 clocks at tt and 128 modulator cycles at the corners. The
+       controller runs through d_cosim in whole-circuit runs.
+     - CI wall time, and the timed 20-clock whole-circuit run
+   * - R10
+     - A drawn front end needs DRC, LVS and extraction, which a configuration
+       of kind models does not run.
+     - serious
+     - A configuration of kind analog comes with the layout.
+     - pending: layout_fe
+   * - R11
+     - valid pulsed only when dout changed, so a host could stall at a steady
+       temperature.
+     - minor
+     - valid pulses at the end of every conversion.
+     - the controller bench (pending: logic_bench)
+   * - R12
+     - The BJT's 1/f noise and the length of the resolution record were not
+       fixed.
+     - minor
+     - Resolution is the rms of 64 conversions, with the BJT's 1/f noise from
+       .noise.
+     - resolution (pending: model)
+   * - S1
+     - The comparator fired after phi2 fell. The swap was already undone and
+       C_int disconnected, so about 100 mV of emitter step reached an
+       open-loop OTA and moved its output by a DAC step or more before the
+       decision.
+     - serious
+     - phi2e opens C_int first, the strobe pulse follows while phi2 still
+       holds the swap, and phi2 falls after it. The kick of the comparator
+       then lands on the open-loop OTA output and never on C_int. The bs
+       latch keeps the old decision until ckc. The strobe fires only in a
+       modulator cycle, because at the end of a pre-charge clock the OTA is
+       in unity gain and its output carries no decision.
+     - own rows phi2e_before_strobe, strobe_before_phi2 and
+       strobe_low_before_ckc on the clkgen bench at every corner, the
+       comparator bench, function_typical and function_corners
+   * - S2
+     - Two binding rows (hold droop and supply shift) and the ripple row are
+       stated on the extracted front end, but the plan put one row in the
+       configuration of kind analog. 5 fF of route coupling to vg would take
+       the held current past 1 % with only the schematic row judged.
+     - serious
+     - The configuration of kind analog that comes with the drawn front end
+       holds hold_droop and supply_shift at every corner and ripple_shift at
+       tt. The binding rows stay open until their extracted figures pass.
+     - pending: layout_fe (the front end is not drawn yet)

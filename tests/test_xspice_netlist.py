@@ -1,0 +1,108 @@
+import importlib.util
+import json
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("xspice_netlist", ROOT / "scripts" / "xspice_netlist.py")
+xspice_netlist = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(xspice_netlist)
+
+TINY = json.loads((ROOT / "tests" / "cases" / "tiny_gates.json").read_text())
+
+
+def instances(text):
+    return [line for line in text.splitlines() if line.startswith("a")]
+
+
+def test_tiny_netlist_known_answer():
+    text = xspice_netlist.convert(TINY, "tiny", "tiny_logic")
+    assert text.splitlines()[0] == ".subckt tiny_logic clk rst_n a1 a0 q y1 y0 echo"
+    lines = instances(text)
+    assert "a0 [a0 a1] y0 tiny_logic_and" in lines
+    assert "a1 rst_n rst_n_active tiny_logic_not" in lines
+    assert "a2 n8 clk NULL rst_n_active q NULL tiny_logic_flop0" in lines
+    assert "a3 y0 n8 tiny_logic_not" in lines
+    assert any(line.endswith("tie0 y1 tiny_logic_buffer") for line in lines)
+    assert any(line.endswith("a0 echo tiny_logic_buffer") for line in lines)
+    assert any(line.endswith("tie0 tiny_logic_tie0") for line in lines)
+
+
+def test_set_flop_uses_the_set_pin():
+    netlist = json.loads(json.dumps(TINY))
+    netlist["modules"]["tiny"]["cells"]["flop"]["type"] = "$_DFF_PN1_"
+    lines = instances(xspice_netlist.convert(netlist, "tiny", "tiny_logic"))
+    assert "a2 n8 clk rst_n_active NULL q NULL tiny_logic_flop1" in lines
+
+
+def test_unknown_cell_fails():
+    netlist = json.loads(json.dumps(TINY))
+    netlist["modules"]["tiny"]["cells"]["and"]["type"] = "$_MUX_"
+    with pytest.raises(xspice_netlist.NetlistError):
+        xspice_netlist.convert(netlist, "tiny", "tiny_logic")
+
+
+def test_unknown_bit_fails():
+    netlist = json.loads(json.dumps(TINY))
+    netlist["modules"]["tiny"]["cells"]["and"]["connections"]["B"] = ["x"]
+    with pytest.raises(xspice_netlist.NetlistError):
+        xspice_netlist.convert(netlist, "tiny", "tiny_logic")
+
+
+def test_missing_module_and_garbled_file_fail(tmp_path):
+    with pytest.raises(xspice_netlist.NetlistError):
+        xspice_netlist.convert(TINY, "other", "tiny_logic")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"modules": {"tiny": ')
+    assert xspice_netlist.main([str(garbled), str(tmp_path / "out.spice"), "--top", "tiny"]) == 1
+    assert xspice_netlist.main([str(tmp_path / "absent.json"), str(tmp_path / "out.spice")]) == 1
+
+
+DECK = """controller gates alone
+.include {netlist}
+vckc ckc 0 pulse(0 1.8 50u 5n 5n 25u 50u)
+vrst rst_n 0 pwl(0 0 20u 0 20.01u 1.8)
+ven en 0 1.8
+vd d 0 0
+vz z 0 0
+ain [ckc rst_n en d z z z z z z z z] [ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0] tolevel
+.model tolevel adc_bridge(in_low=0.7 in_high=0.9)
+xl ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0 pre_d run_d int_rst_d s7 s6 s5 s4 s3 s2 s1 s0
++ o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 v bhatherm_ctrl_logic
+aout [pre_d run_d int_rst_d s0 s1] [pre run int_rst sel0 sel1] toanalog
+.model toanalog dac_bridge(out_low=0 out_high=1.8)
+.control
+set num_threads=1
+tran 1u 2.7m 0 1u
+set wr_singlescale
+wrdata {output} v(pre) v(run) v(int_rst) v(sel0) v(sel1)
+.endc
+.end
+"""
+
+
+def edges(time, wave):
+    high = wave > 0.9
+    index = np.nonzero(high[1:] != high[:-1])[0]
+    return [(round(time[i + 1] * 1e6), bool(high[i + 1])) for i in index]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_controller_gates_sequence(tmp_path):
+    netlist = ROOT / "build" / "rtl" / "bhatherm_ctrl_logic.spice"
+    assert netlist.is_file(), "run make logic first"
+    deck = tmp_path / "deck.sp"
+    deck.write_text(DECK.format(netlist=netlist, output=tmp_path / "out.txt"))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    data = np.loadtxt(tmp_path / "out.txt")
+    time, pre, run, int_rst, sel0, sel1 = data.T
+    # first ckc after reset starts the 40 warm clocks, conversion clock 0 is at the 41st
+    assert edges(time, pre) == [(50, True), (2100, False), (2550, True), (2600, False)]
+    assert edges(time, run) == [(2100, True), (2550, False), (2600, True)]
+    assert edges(time, int_rst) == [(2100, False)]
+    # q moves after every pre-charge, p after every dVBE cycle (d held at 0 here)
+    assert edges(time, sel1)[:2] == [(100, True), (150, False)]
