@@ -6,7 +6,6 @@ bhatherm supply power over 20 conversion clocks, controller gates on the kit's t
 .include $ROOT/build/rtl/bhatherm_ctrl_logic.spice
 
 .param period=50u
-.option trtol=10 chgtol=1e-13 abstol=1e-10 vntol=1e-5
 
 .subckt tb_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26

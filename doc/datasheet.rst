@@ -102,6 +102,108 @@ hold leaves the VSG of every source unchanged. The hold switch is a
 bootstrapped T-switch whose middle node a follower of vg drives while it is
 open.
 
+Characteristics
+---------------
+
+All figures come from the sign-off run of this revision (``signoff run``, as CI
+runs it) on the schematic with estimated wire loads, worst case over the
+corners tt (1.8 V, 25 °C), ss_cold (1.62 V, -15 °C, res and cap high) and
+ff_hot (1.98 V, 85 °C, res and cap low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+   * - held current change over a 0.5 ms hold at 85 °C
+     - 1 %
+     - 0.085 %
+     - ff_hot
+   * - front-end shift over 1.62 to 1.98 V
+     - 100 mK
+     - 21 mK
+     - ff_hot
+   * - DEM-averaged 1:7 ratio error, 20 mismatch seeds
+     - 0.05 %
+     - 0.014 %
+     - tt
+   * - front-end shift under 50 mV of 1 MHz supply ripple
+     - 100 mK
+     - 6.8 mK
+     - tt
+   * - integrator settling error, 23.5 µs after a DAC step
+     - 0.1 %
+     - 0.014 %
+     - ss_cold
+   * - integrator phase margin, differential and common mode
+     - 60°, 45°
+     - 98°, 81°
+     - ff_hot
+   * - bias loop phase margin
+     - 45°
+     - 80°
+     - tt
+   * - bias loop start-up after power-up
+     - 1000 µs
+     - 171 µs
+     - ss_cold
+
+The ones-count of the whole sensor, its total power, the accuracy after trim
+and the resolution are not yet measured (see the list of open items).
+
+Block currents
+--------------
+
+The total power has not yet been simulated as a whole. These currents at 1.8 V
+and tt were read from operating points of the block benches and are not
+printed by any sign-off bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - Source
+   * - front end in core mode, with vcas, follower and bias outputs
+     - 0.64 µA, and about 34 nA averaged over the pre-charges
+     - front-end benches
+   * - OTA with CMFB, bias branches
+     - 225 nA, 50 nA
+     - ota_loop bench
+   * - clock generator with its 1.24 pF of switch loads
+     - 222 nA
+     - clkgen bench
+
+Clock phases
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Sign-off limit
+     - Range over corners
+   * - strobe pulse over to phi2e falling (kick recovery)
+     - at least 3000 ns
+     - 3371 to 7090 ns
+   * - phi2e falling to phi2 falling
+     - at least 50 ns
+     - 140 to 253 ns
+   * - phi2 falling to ckc rising
+     - at least 50 ns
+     - 94 to 157 ns
+   * - ckc rising to phi1 rising
+     - at least 100 ns
+     - 157 to 240 ns
+   * - phi2 rising to phi2e falling (integration window)
+     - at least 23500 ns
+     - 23637 to 24478 ns
+   * - phi1 falling to phi2 rising
+     - at least 100 ns
+     - 161 to 291 ns
+
 Departures from the original design
 -----------------------------------
 

@@ -107,15 +107,20 @@ review, S1 and S2 from a second reading of the plan and the specification.
        open-loop OTA and moved its output by a DAC step or more before the
        decision.
      - serious
-     - phi2e opens C_int first, the strobe pulse follows while phi2 still
-       holds the swap, and phi2 falls after it. The kick of the comparator
-       then lands on the open-loop OTA output and never on C_int. The bs
-       latch keeps the old decision until ckc. The strobe fires only in a
-       modulator cycle, because at the end of a pre-charge clock the OTA is
-       in unity gain and its output carries no decision.
-     - own rows phi2e_before_strobe, strobe_before_phi2 and
-       strobe_low_before_ckc on the clkgen bench at every corner, the
-       comparator bench, function_typical and function_corners
+     - The strobe is now a 0.2 µs pulse at the rising clk edge, while C_int
+       still closes the loop and the swap is on. The loop then absorbs the
+       comparator's kick for 3.4 to 7.1 µs before phi2e opens C_int, and
+       phi2 undoes the swap after that. The bs latch keeps the old decision
+       until ckc. The strobe fires only in a modulator cycle, because at the
+       end of a pre-charge clock the OTA is in unity gain and its output
+       carries no decision. An intermediate order that fired the strobe after
+       phi2e, as first proposed, was simulated in the whole sensor and
+       failed, because the comparator's kick halved the open-loop OTA output
+       before the decision.
+     - own rows kick_recovery, phi2e_before_phi2, strobe_low_before_ckc and
+       integration_window on the clkgen bench at every corner, the comparator
+       rows, and function_typical and function_corners (pending: not yet in
+       the sign-off)
    * - S2
      - Two binding rows (hold droop and supply shift) and the ripple row are
        stated on the extracted front end, but the plan put one row in the

@@ -26,10 +26,12 @@ Whole-circuit run time
 The first 20-clock whole-circuit run took 13.5 minutes (40 s a clock) with
 reltol = 1e-4, and 14 s a clock with the default reltol, against 2 to 3 s
 planned. Matrix loading of about 690 MOSFETs took 70 % of the time and the
-clock edges about 400 timepoints a clock. The whole-circuit decks now set
-trtol = 10, chgtol = 1e-13, abstol = 1e-10 and vntol = 1e-5, which took
-a three-clock run from 38 s to 22 s. Block benches keep the default
-tolerances.
+clock edges about 400 timepoints a clock. With trtol = 10, chgtol = 1e-13,
+abstol = 1e-10 and vntol = 1e-5 a three-clock run fell from 38 s to 22 s, but
+those tolerances were withdrawn from the whole-sensor decks after the bs
+latch was seen to move before ckc in such a run (below). The whole-sensor
+runs are therefore make targets (make convert, make sensor, make power) and
+not yet part of the sign-off, which must finish within the CI time.
 
 Unit sources in triode at ff_hot
 --------------------------------
@@ -139,3 +141,57 @@ With a 4/0.5 µm input pair the worst of 20 seeds was 29 mV against 20 mV. The
 pair is now 16/1 µm (13.4 mV worst seed). Its bench uses reltol = 1e-5 and a
 0.5 ns step, because at the default tolerance the simulated offset without
 mismatch was 12 mV.
+
+Comparator decided by a timestep race
+-------------------------------------
+
+In the first whole-sensor runs the integrator settled about 0.3 to 0.4 V
+away from zero, and decisions followed the previous strobe's input. The
+StrongARM's tail device (2/0.15 µm) charged the tail within about 1 ns and
+pulled xa and xb nearly to vdd before oa and ob moved, so the latch rather
+than the input chose the result, and the choice depended on the time step (a
+bench with a 0.5 ns step and reltol = 1e-5 decided correctly, the loose
+whole-circuit tolerances did not). The floating tail also kept a level set by
+earlier inputs. The tail is now a weak hvt device (1/1 µm) and is reset to
+vss with the internal nodes, which gives correct decisions with 10 ns and
+1 ns steps at every corner. The decision takes 4.3 ns at tt and 10.7 ns at
+ss_cold.
+
+Decision on the open-loop OTA output
+------------------------------------
+
+With the strobe fired after phi2e had opened C_int, a 46-clock whole-sensor
+run at tt decided wrongly whenever the integrator output was below about
+0.45 V. At the strobe the comparator's kick moved the common mode of the
+open-loop OTA output by 0.2 V and halved the differential (0.41 V became
+0.22 V), because only about 0.2 pF loads that node once C_int is open. The
+strobe now fires while C_int still closes the loop, and a second, symmetric
+RC delay of two inverting stages holds phi2e for 3.4 to 7.1 µs after the
+strobe so that the loop absorbs the kick before C_int opens. The next
+46-clock run at tt decided correctly (vo of +0.137, -0.043, +0.150 and
+-0.027 V gave decisions 1, 0, 1, 0). The longer delay raised the clock
+generator's current from 75 to 222 nA at tt, mostly crowbar current in the
+Schmitt triggers on the slow RC edges.
+
+Strobe at the end of a pre-charge clock
+---------------------------------------
+
+The comparator fired at the end of every clock, including pre-charge clocks,
+in which the OTA runs in unity gain and its output holds no decision. The
+cycle after every pre-charge therefore applied an arbitrary packet. The
+comparator now takes run and fires only at the end of a modulator cycle, so
+d keeps the last valid decision through a pre-charge clock.
+
+Open: bs moved before ckc in a whole-sensor run
+-----------------------------------------------
+
+In the last 46-clock whole-sensor run at tt, bs took the new decision during
+phi2, between 0.2 and 4.1 µs after the strobe and before ckc rose, so the
+VBE units switched within the integration and disturbed the summing node by
+0.14 V. The saved points are 4 µs apart there, so the moment is not
+resolved. The comparator alone, with the same tolerances, holds bs until
+ckc. The run used trtol = 10, which lets the simulator take steps of several
+microseconds across a latch whose neighbours are still moving, and the
+loose tolerances are suspected. They have been removed from the whole-sensor
+decks, but no whole-sensor run has been repeated since, so the whole-sensor
+rows stay open.

@@ -16,11 +16,29 @@ bhatherm is an on-die temperature sensor IP for SKY130. It reads the die tempera
 
 ## Results
 
-RESULTS
+Figures from `signoff run signoff/bhatherm.toml` as CI runs it (the run of this revision), all on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| held bias current change, 0.5 ms hold at 85 °C | ≤ 1 % | 0.085 % | ff_hot | met (schematic) |
+| front-end shift over 1.62 to 1.98 V | ≤ 100 mK | 21 mK | ff_hot | met (schematic) |
+| DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.014 % | tt, seed 6 | met (schematic) |
+| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 6.8 mK | tt | met (schematic) |
+| integrator settling error at the end of integration | ≤ 0.1 % | 0.014 % | ss_cold | met (schematic) |
+| integrator phase margin, differential / common mode | ≥ 60° / ≥ 45° | 98° / 81° | ff_hot | met (schematic) |
+| bias loop phase margin | ≥ 45° | 80° | tt | met (schematic) |
+| bias loop start-up | ≤ 1000 µs | 171 µs | ss_cold | met (schematic) |
+| whole sensor, ones-count error, 256 clocks at tt | ≤ 2 counts | not measured | | open |
+| whole sensor, ones-count error, 128 cycles at each corner | ≤ 2 counts | not measured | | open |
+| total power at 1.8 V, 25 °C | ≤ 4 µW | not measured | | open |
+| error after trim, resolution, model agreement | | not measured | | open, model not built |
+| controller bench, reset test, flow | | not measured | | open |
+
+The whole-sensor rows are open. Whole-sensor runs at tt converted, but the decisions of the modulator were wrong in the runs made so far (Design failures, sections Comparator decided by a timestep race to Open: bs moved before ckc), and a 297-clock run takes 60 to 77 minutes on one core, so these runs are make targets and not yet part of the sign-off. Every open item is listed with its reason in signoff/pending, which CI prints.
 
 ## Use
 
-The whole sensor converting at the typical corner, on transistors with the controller in Icarus:
+The whole sensor converting at the typical corner, on transistors, with the controller synthesised into XSPICE gates (about an hour on one core):
 
     make convert
 
@@ -40,5 +58,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | rtl | the controller in SystemVerilog and its wrapper for d_cosim |
 | benches | ngspice testbenches, one for each row, and their measurement scripts |
 | signoff | the sign-off configuration, the locked limits and the list of open items |
+| sweeps | the configuration of the whole-sensor runs behind make convert, make sensor and make power |
 | doc | datasheet, design review, design failures |
-| tests | unit tests of the measurement scripts, planted faults |
+| tests | unit tests of the measurement and netlist scripts, their cases, planted faults |
+| tb, mk, scripts | controller testbench in Icarus, make rules for the controller, synthesis scripts |
