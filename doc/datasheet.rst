@@ -54,10 +54,12 @@ Operation
 ---------
 
 Every clock is one modulator cycle of two phases, phi1 while clk is high and
-phi2 while clk is low. After a rising clk edge the clock generator produces,
-in this order: phi2e falls and opens the integration capacitors, a strobe
-pulse fires the comparator on the held OTA output, phi2 falls and undoes the
-front end's current swap, ckc rises and clocks the controller, and phi1e and
+phi2 while clk is low, both delayed by the clock generator. At the rising clk
+edge a 0.2 µs strobe pulse fires the comparator on the integrator output while
+the integration capacitors still close the loop and the front end's current
+swap is still on. The loop then absorbs the comparator's kick for 3.4 to
+7.1 µs. After that phi2e falls and opens the integration capacitors, phi2
+falls and undoes the swap, ckc rises and clocks the controller, and phi1e and
 phi1 rise. The comparator fires only at the end of a modulator cycle. Its
 decision is held in a latch that passes it to the DAC and the front end while
 ckc is high, so every control signal changes while all phi2 switches are

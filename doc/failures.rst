@@ -195,3 +195,17 @@ microseconds across a latch whose neighbours are still moving, and the
 loose tolerances are suspected. They have been removed from the whole-sensor
 decks, but no whole-sensor run has been repeated since, so the whole-sensor
 rows stay open.
+
+Open: the clock generator stopped in a whole-sensor run
+-------------------------------------------------------
+
+A 47-clock whole-sensor run at tt with the default tolerances, made after the
+kick-recovery delay was added, ran with phi2 and phi2e low throughout and
+ckc following clk, so the delay chain had stopped with t3 high. Its
+operating point was correct (every tap low). An earlier integrator bench
+that used the clock generator had also stopped after one run cycle, with the
+tap t2 at 3.1 V, above the supply, which points at the voltage-dependent
+body expression of res_xhigh_po in the RC delays rather than at the logic.
+The clock generator's own bench, with the same loads, runs correctly at all
+three corners. The cause is not found yet, and the whole-sensor rows stay
+open.

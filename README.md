@@ -34,7 +34,7 @@ Figures from `signoff run signoff/bhatherm.toml` as CI runs it (the run of this 
 | error after trim, resolution, model agreement | | not measured | | open, model not built |
 | controller bench, reset test, flow | | not measured | | open |
 
-The whole-sensor rows are open. Whole-sensor runs at tt converted, but the decisions of the modulator were wrong in the runs made so far (Design failures, sections Comparator decided by a timestep race to Open: bs moved before ckc), and a 297-clock run takes 60 to 77 minutes on one core, so these runs are make targets and not yet part of the sign-off. Every open item is listed with its reason in signoff/pending, which CI prints.
+The whole-sensor rows are open. Whole-sensor runs at tt converted, but the decisions of the modulator were wrong in the runs made so far and the last run stopped in the clock generator (Design failures, sections Comparator decided by a timestep race to Open: the clock generator stopped in a whole-sensor run), and a 297-clock run takes 60 to 77 minutes on one core, so these runs are make targets and not yet part of the sign-off. Every open item is listed with its reason in signoff/pending, which CI prints.
 
 ## Use
 
