@@ -48,7 +48,8 @@ review, S1 and S2 from a second reading of the plan and the specification.
      - The controller runs on ckc, which rises in the gap after phi2 and
        phi2e fall. Inside the front end the hold switch opens before the
        bypass and the routes change.
-     - clkgen bench (order and spacing at every corner) and function_corners
+     - clkgen bench (order and spacing at every corner), and function_corners
+       (pending: the whole-sensor runs are not in the sign-off yet)
    * - R5
      - OTA stability was benched only in phi2. With feedback factors up to 1
        in phi1, reset and VBE cycles, a design tuned for phi2 falls to about
@@ -81,7 +82,8 @@ review, S1 and S2 from a second reading of the plan and the specification.
      - serious
      - 256 clocks at tt and 128 modulator cycles at the corners. The
        controller runs through d_cosim in whole-circuit runs.
-     - CI wall time, and the timed 20-clock whole-circuit run
+     - the timed 20-clock whole-circuit run (13.5 minutes); whole-sensor runs
+       are make targets until they fit the CI time
    * - R10
      - A drawn front end needs DRC, LVS and extraction, which a configuration
        of kind models does not run.
