@@ -209,3 +209,20 @@ body expression of res_xhigh_po in the RC delays rather than at the logic.
 The clock generator's own bench, with the same loads, runs correctly at all
 three corners. The cause is not found yet, and the whole-sensor rows stay
 open.
+
+Devices outside the model bins
+------------------------------
+
+The start-up pull-up of the front end was first one pfet of L = 40 µm,
+beyond the kit's pfet length range of about 20 µm. It is now four L = 20 µm
+devices in series. An nfet of w = 0.42 µm and l = 20 µm in the first OTA
+stopped the ss model check (negative Pclm), so OTA devices are L = 8 µm or
+shorter.
+
+Loop break of the OTA bench
+---------------------------
+
+In the first ota_loop bench, `alter … acmag` reset the 180° phase of one
+injection, so the differential test became a common-mode one, and a shorted
+loop break still held its node to AC ground through the 1 F. Both were
+corrected before the figures above were taken.
