@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test pytest signoff convert sensor power clean
+.PHONY: all logic test pytest signoff convert clean
 
 all: rtl synth logic
 
@@ -17,15 +17,9 @@ build/rtl/bhatherm_ctrl_logic.spice: scripts/logic_ctrl.ys scripts/xspice_netlis
 	TMPDIR=/tmp yosys -q -l build/rtl/logic_ctrl.log -s scripts/logic_ctrl.ys
 	$(PYTHON) scripts/xspice_netlist.py build/rtl/bhatherm_ctrl_gates.json $@
 
-# whole-sensor runs, longer than a CI run allows
+# the whole sensor converting at tt, the sign-off's convert bench alone
 convert: all
-	$(SIGNOFF) sim sweeps/whole.toml convert --corner tt
-
-sensor: all
-	$(SIGNOFF) sim sweeps/whole.toml sensor --corner tt --at temp=-15,25,85
-
-power: all
-	$(SIGNOFF) sim sweeps/whole.toml power --corner tt
+	$(SIGNOFF) sim signoff/bhatherm.toml convert --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -46,13 +46,12 @@ xlbs sbs bs bs_b vdd vss bench_level
 xlrst srst int_rst rst_b vdd vss bench_level
 
 xdac vdd vss e_l e_r bs run phi1 phi1_b phi2 phi2_b sp sn dac
-xcore vdd vss sp sn outp outn vcm run int_rst phi1e phi1e_b phi2e phi2e_b integrator_core
+xcore vdd vss sp sn outp outn intp intn vcm run int_rst phi1e phi1e_b phi2e phi2e_b integrator_core
 xota vdd vss ota_p ota_n outp outn cms_p cms_n vcm vbn vbp vcp ota
 
-* comparator on the outputs, idle
-xcmp vdd vss outp outn vss vss vss vss d bs_cmp comparator
+* comparator on the lower plates of c_int, idle
+xcmp vdd vss intp intn vss vss vss d comparator
 xld d vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xlbs bs_cmp vss sky130_fd_pr__cap_mim_m3_1 w=5.32 l=5.32
 
 * replica of the ota input load on the summing nodes
 xdummy vdd vss sp sn dum_p dum_n dum_p dum_n vcm vbn vbp vcp ota

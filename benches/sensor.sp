@@ -1,42 +1,31 @@
-bhatherm whole sensor, start and 128 modulator cycles
+bhatherm whole sensor, warm-up and 128 modulator cycles
 .include circuits/integrator.spice
 .include circuits/bhatherm.spice
 .include $ROOT/build/rtl/bhatherm_ctrl_logic.spice
-
-.param period=50u
-
-.subckt tb_inv a y vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-.ends
-
-* supply through a package and bond wire resistance
-vsupply supply 0 {vdd}
-rsupply supply vdd 2
-cdecouple vdd 0 100p
-
-* clock and controls, 10 ns edges through the pad inverters
-vclk clk_in 0 pulse({vdd} 0 {period} 10n 10n {period/2 - 10n} {period})
-xclk clk_in clk vdd 0 tb_inv
-vrst rst_in 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-xrst rst_in rst_n vdd 0 tb_inv
-ven en_in 0 0
-xen en_in en vdd 0 tb_inv
-
-x1 vdd 0 clk rst_n en 0 0 0 0 0 0 0 0
-+ dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid bs bhatherm
-
-* the poly resistors can settle on a false operating point without a start
-.nodeset v(x1.xfe.vg)={vdd-1.13} v(x1.xfe.va)={vdd-1.13} v(x1.xfe.vf)={vdd-1.13}
-.nodeset v(x1.xfe.rc1)={vdd-0.05} v(x1.xfe.rc2)={vdd-0.1} v(x1.xfe.rc3)={vdd-0.15} v(x1.xfe.rc4)={vdd-0.2}
-.nodeset v(x1.xfe.rc5)={vdd-0.25} v(x1.xfe.rc6)={vdd-0.3} v(x1.xfe.rc7)={vdd-0.35} v(x1.xfe.vcr)={vdd-0.4}
-.nodeset v(x1.xfe.vcas)={vdd-1.31} v(x1.xfe.n_l)=0.656 v(x1.xfe.rb1)=0.643 v(x1.xfe.rb2)=0.631 v(x1.xfe.rb3)=0.618
-.nodeset v(x1.e_l)=0.606 v(x1.e_r)=0.656
+.include benches/whole_tb.spice
+.options klu
 
 .control
 set num_threads=1
-save v(clk) v(x1.run) v(x1.int_rst) v(bs) v(x1.e_l) v(x1.e_r) v(x1.outp) v(x1.outn)
-tran 0.5u 9.25m 0 1u
+save v(clk) v(x1.phi1) v(x1.phi2) v(x1.phi2e) v(x1.ckc) v(x1.xfe.swap) v(bs)
++ v(x1.run) v(x1.int_rst) v(x1.e_l) v(x1.e_r) v(x1.outp) v(x1.outn)
+tran 0.5u 8.21m 0 1u
+rusage all
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+
+* every timepoint for the gap order
+let clk = v(clk)
+let phi1 = v(x1.phi1)
+let phi2 = v(x1.phi2)
+let phi2e = v(x1.phi2e)
+let ckc = v(x1.ckc)
+let swap = v(x1.xfe.swap)
+let bs = v(bs)
+wrdata sensor_edges.txt clk phi1 phi2 phi2e ckc swap bs
+
+* a 0.5 us grid for the packets
 linearize v(clk) v(x1.run) v(x1.int_rst) v(bs) v(x1.e_l) v(x1.e_r) v(x1.outp) v(x1.outn)
 let clk = v(clk)
 let run = v(x1.run)
@@ -46,8 +35,6 @@ let e_l = v(x1.e_l)
 let e_r = v(x1.e_r)
 let outp = v(x1.outp)
 let outn = v(x1.outn)
-set wr_singlescale
-set wr_vecnames
 wrdata sensor.txt clk run int_rst bs e_l e_r outp outn
 .endc
 .end

@@ -6,14 +6,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends
 
-.subckt clkgen_drive a y vdd vss
-* 2x for 200 to 250 fF of switch gates in about 3 ns
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-.ends
-
 .subckt clkgen_nand2 a b y vdd vss
-* minimum length, logic, hvt pmos against leakage when hot
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -21,85 +14,67 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps
 .ends
 
 .subckt clkgen_nor2 a b y vdd vss
-* minimum length, logic, hvt pmos against leakage when hot
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends
 
-.subckt clkgen_schmitt a y vdd vss
-* l=4 stacks and l=8 feedback keep crowbar and hysteresis current near 1 uA on the slow rc edge
-xn1 nmid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn2 y a nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp1 pmid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp2 y a pmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn3 vdd y nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp3 vss y pmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* rising edge delayed, falling edge passed at once
+.subckt clkgen_rise a y vdd vss size=7
+xup node a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdown foot a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* native nfet with its gate on vdd, about 1.7 uA and within 25 % over the corners
+xlimit node vdd foot vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xc node vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
+xn y node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* l=0.8 keeps the crowbar on the ramp near 15 fC an edge
+* l=0.5 is avoided because w=0.42, l=0.5 leaks 45 nA in the ss model
+xp y node vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends
 
-.subckt clkgen_delay a y vdd vss length=100
-* rc sets the delay, about 1.0 r c rising and 1.4 r c falling
-xr a rc vss sky130_fd_pr__res_xhigh_po w=0.35 l={length}
-* 50 fF, mim keeps the delay independent of supply
-xc vss rc sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xs rc yb vdd vss clkgen_schmitt
-xi yb y vdd vss clkgen_inv
-.ends
-
-.subckt clkgen_delay_inv a y vdd vss
-* one inverting rc stage of the kick recovery delay, two in series delay both edges alike
-xr a rc vss sky130_fd_pr__res_xhigh_po w=0.35 l=300
-* 0.93 pF, about 3.5 us of rc
-xc vss rc sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xs rc y vdd vss clkgen_schmitt
+* both edges delayed
+.subckt clkgen_both a y vdd vss size=7 length=12
+xup head a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the long pmos spreads about 4:1 over the corners, which the falling-edge events allow
+xlimit_up node vss head vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l={length} as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdown foot a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlimit node vdd foot vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xc node vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
+xn y node vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp y node vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends
 
 .subckt clkgen vdd vss clk phi1 phi1_b phi2 phi2_b phi1e phi1e_b phi2e phi2e_b ckc strobe
 
-* input buffer
-xclk_b clk clk_b vdd vss clkgen_inv
-xclk_x clk_b x vdd vss clkgen_inv
+* delay chain, mim side in um
+* the rising clock edge passes all five stages, the falling one is delayed by stages 1 and 2
+xd1 clk t1 vdd vss clkgen_both size=5.9 length=12
+xd2 t1 t2 vdd vss clkgen_both size=6.4 length=20
+xd3 t2 t3 vdd vss clkgen_rise size=7.2
+xd4 t3 t4 vdd vss clkgen_rise size=7
+xd5 t4 t5 vdd vss clkgen_rise size=10.2
 
-* delay taps, both edges delayed alike
-* at tt, l=300 gives 190 ns rising and l=180 gives 120 ns
-* the strobe pulse ends after ts, then the integrator loop recovers from the comparator's
-* kick for 3 to 6 us before t1 opens c_int
-xds x ts vdd vss clkgen_delay length=300
-xdr1 x tr vdd vss clkgen_delay_inv
-xdr2 tr t1 vdd vss clkgen_delay_inv
-xd2 t1 t2 vdd vss clkgen_delay length=180
-xd3 t2 t3 vdd vss clkgen_delay length=180
-xd4 t3 t4 vdd vss clkgen_delay length=300
+* strobe
+xt1_b t1 t1_b vdd vss clkgen_inv
+xstrobe t1_b t2 strobe vdd vss clkgen_nor2
 
-* phase logic
-xg1e t4 x n1e vdd vss clkgen_nand2
-xg1 t4 t2 n1 vdd vss clkgen_nand2
-xg2 t2 t3 n2 vdd vss clkgen_nor2
-xg2e t1 t3 n2e vdd vss clkgen_nor2
-xgc t3 x nc vdd vss clkgen_nand2
+* phi2e
+xphi2e clk t2 phi2e vdd vss clkgen_nor2
+xphi2e_b phi2e phi2e_b vdd vss clkgen_inv
 
-* phi1 pair
-xb1 n1 phi1 vdd vss clkgen_drive
-xi1 n1 m1 vdd vss clkgen_inv
-xb1_b m1 phi1_b vdd vss clkgen_drive
+* phi2
+xphi2 t3 phi2 vdd vss clkgen_inv
+xphi2_b phi2 phi2_b vdd vss clkgen_inv
 
-* phi2 pair
-xi2 n2 m2 vdd vss clkgen_inv
-xb2 m2 phi2 vdd vss clkgen_drive
-xb2_b n2 phi2_b vdd vss clkgen_drive
+* ckc
+xckc_b t4 clk ckc_b vdd vss clkgen_nand2
+xckc ckc_b ckc vdd vss clkgen_inv
 
-* early phases
-xb1e n1e phi1e vdd vss clkgen_inv
-xi1e n1e m1e vdd vss clkgen_inv
-xb1e_b m1e phi1e_b vdd vss clkgen_inv
-xi2e n2e m2e vdd vss clkgen_inv
-xb2e m2e phi2e vdd vss clkgen_inv
-xb2e_b n2e phi2e_b vdd vss clkgen_inv
-
-* ckc and strobe
-* the strobe is a pulse from clk rising to ts, while c_int still closes the loop and the swap is on
-xbc nc ckc vdd vss clkgen_inv
-xgs clk_b ts strobe vdd vss clkgen_nor2
+* phi1 and phi1e
+xphi1_b t5 t1 phi1_b vdd vss clkgen_nand2
+xphi1 phi1_b phi1 vdd vss clkgen_inv
+xphi1e_b t5 clk phi1e_b vdd vss clkgen_nand2
+xphi1e phi1e_b phi1e vdd vss clkgen_inv
 
 .ends

@@ -28,20 +28,24 @@ xcasr6 e_r gr6 d6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 
 xcasl7 n_l gl7 d7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcasr7 e_r gr7 d7 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* route drivers, one per unit
-xroute0 sel0 swap swap_b gl0 gr0 vcas vdd vss fe_route
-xroute1 sel1 swap swap_b gl1 gr1 vcas vdd vss fe_route
-xroute2 sel2 swap swap_b gl2 gr2 vcas vdd vss fe_route
-xroute3 sel3 swap swap_b gl3 gr3 vcas vdd vss fe_route
-xroute4 sel4 swap swap_b gl4 gr4 vcas vdd vss fe_route
-xroute5 sel5 swap swap_b gl5 gr5 vcas vdd vss fe_route
-xroute6 sel6 swap swap_b gl6 gr6 vcas vdd vss fe_route
-xroute7 sel7 swap swap_b gl7 gr7 vcas vdd vss fe_route
+* route latches, one per unit
+xroute0 sel0 swap swap_off gl0 gr0 vcas vdd vss fe_route
+xroute1 sel1 swap swap_off gl1 gr1 vcas vdd vss fe_route
+xroute2 sel2 swap swap_off gl2 gr2 vcas vdd vss fe_route
+xroute3 sel3 swap swap_off gl3 gr3 vcas vdd vss fe_route
+xroute4 sel4 swap swap_off gl4 gr4 vcas vdd vss fe_route
+xroute5 sel5 swap swap_off gl5 gr5 vcas vdd vss fe_route
+xroute6 sel6 swap swap_off gl6 gr6 vcas vdd vss fe_route
+xroute7 sel7 swap swap_off gl7 gr7 vcas vdd vss fe_route
 
 * swap = run & !bs & phi2
-xbsinv bs bs_b vdd vss fe_inv
-xswap run bs_b phi2 swap_b vdd vss fe_nand3
-xswapinv swap_b swap vdd vss fe_inv
+xswapn run phi2 swap_n vdd vss fe_nand2
+xswap bs swap_n swap vdd vss fe_nor2
+* swap and swap_off both low hold every route for the ordering delay after pre
+* falls. run stands in for !pre: the controller raises it on the edge that ends a
+* pre-charge, and it reaches swap_off one stage ahead of sel at any latch. a pre
+* that falls into idle leaves run low and moves the routes at once.
+xswapoff run pre_d swap swap_off vdd vss fe_aoi21
 
 * pre ordering
 xpredelay pre pre_d vdd vss fe_delay
@@ -70,18 +74,22 @@ xsrcb nb vg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=
 * l=8 for mirror accuracy
 xnbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnbm vcas nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 8 mohm sets the unit source's vsd to i*r, about 0.4 V
-xrc1 vdd rc1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc2 rc1 rc2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc3 rc2 rc3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc4 rc3 rc4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc5 rc4 rc5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc6 rc5 rc6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc7 rc6 rc7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
-xrc8 rc7 vcr vss sky130_fd_pr__res_xhigh_po w=0.35 l=135.5
+* eight pfet segments with their gates on vcas drop about twice the sources'
+* overdrive above the replica, so the sources' vsd is 0.33 to 0.49 V over the
+* corners. the segments shorten towards the pinched end so that each drops about
+* the same, which keeps the operating point near the decks' nodesets on rc1 to rc7
+* and vcr. without that the first newton pass overflowed r_bias's model at times.
+xrc1 rc1 vcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=17 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc2 rc2 vcas rc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=14.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc3 rc3 vcas rc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=12.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc4 rc4 vcas rc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc5 rc5 vcas rc4 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc6 rc6 vcas rc5 vdd sky130_fd_pr__pfet_01v8 w=1 l=5.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc7 rc7 vcas rc6 vdd sky130_fd_pr__pfet_01v8 w=1 l=3.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrc8 vcr vcas rc7 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * cascode replica, so its vsg cancels
 xvcd vcas vcas vcr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 0.8 pF mim to vdd holds vcas against the route drivers
+* 0.8 pF mim to vdd holds vcas against supply steps and the route latches' edges
 xcvcas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * tail line at low overdrive, 20 nA
 xnbt vb nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -163,16 +171,6 @@ xna y a x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 
 xnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends fe_nand2
 
-.subckt fe_nand3 a b c y vdd vss
-* minimum logic
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xna y a x1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnb x1 b x2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnc x2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends fe_nand3
-
 .subckt fe_nor2 a b y vdd vss
 * minimum logic
 xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -180,18 +178,6 @@ xpb y b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends fe_nor2
-
-.subckt fe_aoi22 a1 a2 b1 b2 y vdd vss
-* minimum logic
-xpa1 x a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpa2 x a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpb1 y b1 x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpb2 y b2 x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xna1 y a1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xna2 n1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnb1 y b1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnb2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends fe_aoi22
 
 .subckt fe_delay a y vdd vss
 * l=12 stages for about 100 ns at tt
@@ -201,28 +187,38 @@ xp2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 as=0.1218 ad=0.1218 ps=1.42 
 xn2 y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends fe_delay
 
-.subckt fe_route_driver a y vcas vdd vss
+.subckt fe_aoi21 a1 a2 b y vdd vss
 * minimum logic
-xp1 x a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xn1 x a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* low rail at vcas, so an on cascode sits at its bias
-* l=1 because off-state leakage into vcas would starve its 50 nA when hot
-xp2 y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn2 y x vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends fe_route_driver
+xpa1 x a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpa2 x a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpb y b x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xna1 y a1 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xna2 n1 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+.ends fe_aoi21
 
-.subckt fe_route sel swap swap_b gl gr vcas vdd vss
-* sel waits for the hold switch to open
-xdelay sel sel_d vdd vss fe_delay
-xinv sel_d sel_db vdd vss fe_inv
+.subckt fe_route sel swap swap_off gl gr vcas vdd vss
+* 3 ns on sel, so a sel edge up to 1.5 ns ahead of run still finds the route held
+xrs sel s vss sky130_fd_pr__res_high_po w=0.35 l=180
+* sel_b falls slowly, so b rises after a has fallen
+xinvp sel_b s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xinvn sel_b s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* a is at vcas while sel is high and b while it is low. both fall fast and rise
+* slowly, so a cascode turns on before its partner turns off.
+xpa a s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xna a s vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpb b sel_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnb b sel_b vcas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * route to r when sel equals swap
-xmatch sel_d swap sel_db swap_b route_b vdd vss fe_aoi22
-xroute route_b route vdd vss fe_inv
+xnar gr swap a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnal gl swap_off a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnbr gr swap_off b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnbl gl swap b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* break only after the other side makes
-xoffl route_b off_r off_l vdd vss fe_nor2
-xoffr route off_l off_r vdd vss fe_nor2
-xdrvl off_l gl vcas vdd vss fe_route_driver
-xdrvr off_r gr vcas vdd vss fe_route_driver
+* the off side rises the rest of the way to vdd once its partner is on, and is
+* held there while both lines are low. hvt keeps the leakage into vcas low when hot.
+xpl gl gr vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpr gr gl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends fe_route

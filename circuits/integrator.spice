@@ -32,7 +32,7 @@ xm mid on_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 p
 .ends integrator_tswitch
 
 * switches and integration capacitors, without the ota
-.subckt integrator_core vdd vss sp sn outp outn vcm run int_rst phi1e phi1e_b phi2e phi2e_b
+.subckt integrator_core vdd vss sp sn outp outn intp intn vcm run int_rst phi1e phi1e_b phi2e phi2e_b
 
 * unity gain in phi1e and in every clock with run low
 xrstinv int_rst rst_b vdd vss integrator_inv
@@ -45,29 +45,30 @@ xintor int_b1 rst_b close vdd vss integrator_nand2
 xintinv close close_b vdd vss integrator_inv
 
 * c_int, 1 pF for a 135 mV delta-vbe step at c_u = 50 fF
-xcintp sp bp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcintn sn bn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* the comparator reads the lower plates, intn beside outn and intp beside outp
+xcintp sp intn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcintn sn intp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * cds switches
 xcdsp sp outn cds cds_b vcm vss integrator_tswitch
 xcdsn sn outp cds cds_b vcm vss integrator_tswitch
 
 * integration switches, also empty c_int in reset with the cds switches
-xintp bp outn close close_b vcm vss integrator_tswitch
-xintn bn outp close close_b vcm vss integrator_tswitch
+xintp intn outn close close_b vcm vss integrator_tswitch
+xintn intp outp close close_b vcm vss integrator_tswitch
 
 * estimated wire load
 cw_sp sp vss 15f
 cw_sn sn vss 15f
-cw_bp bp vss 10f
-cw_bn bn vss 10f
+cw_intn intn vss 10f
+cw_intp intp vss 10f
 cw_outp outp vss 25f
 cw_outn outn vss 25f
 
 .ends integrator_core
 
-.subckt integrator vdd vss sp sn outp outn vcm vbn vbp vcp run int_rst phi1e phi1e_b phi2e phi2e_b
-xcore vdd vss sp sn outp outn vcm run int_rst phi1e phi1e_b phi2e phi2e_b integrator_core
+.subckt integrator vdd vss sp sn outp outn intp intn vcm vbn vbp vcp run int_rst phi1e phi1e_b phi2e phi2e_b
+xcore vdd vss sp sn outp outn intp intn vcm run int_rst phi1e phi1e_b phi2e phi2e_b integrator_core
 * cmfb senses the outputs directly
 xota vdd vss sp sn outp outn outp outn vcm vbn vbp vcp ota
 .ends integrator

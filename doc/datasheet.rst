@@ -55,17 +55,17 @@ Operation
 
 Every clock is one modulator cycle of two phases, phi1 while clk is high and
 phi2 while clk is low, both delayed by the clock generator. At the rising clk
-edge a 0.2 µs strobe pulse fires the comparator on the integrator output while
-the integration capacitors still close the loop and the front end's current
-swap is still on. The loop then absorbs the comparator's kick for 3.4 to
-7.1 µs. After that phi2e falls and opens the integration capacitors, phi2
-falls and undoes the swap, ckc rises and clocks the controller, and phi1e and
-phi1 rise. The comparator fires only at the end of a modulator cycle. Its
-decision is held in a latch that passes it to the DAC and the front end while
-ckc is high, so every control signal changes while all phi2 switches are
-open.
+edge phi2e falls and opens the integration capacitors, whose lower plates
+(intp, intn) then float with the integrated charge. About 80 ns later a strobe
+pulse of about 90 ns fires the comparator on those plates. Its kick lands on
+the isolated plates and returns when the comparator resets, so it leaves no
+charge on C_int. phi2 then falls and undoes the front end's current swap,
+ckc rises, the controller takes the decision d from the comparator's SR latch
+and returns it as bs to the DAC and the front end, and phi1e and phi1 rise.
+Every control signal therefore changes while all phi2 switches are open. The
+comparator fires only at the end of a modulator cycle.
 
-After reset, or when en rises, the front end runs in pre-charge for 40 clocks
+After reset, or when en rises, the front end runs in pre-charge for 20 clocks
 while the integrator is held in reset. A conversion then lasts 4096 clocks.
 Clock k of a conversion is a pre-charge clock when k mod 10 = 0, so a
 conversion holds 410 pre-charges and 3686 modulator cycles. Clock 0 also
@@ -77,6 +77,45 @@ For bs = 0 the front end swaps its currents while phi2 is high. e_r steps down
 and e_l up by ΔVBE, and the 27 unit capacitors on each side move
 2·27·C_u·ΔVBE into the integrator. For bs = 1 the two VBE units on each side
 move −2·2·C_u·VBE, with VBE that of Q_L at the single unit current. α = 27/2.
+
+Controller
+----------
+
+The controller is clocked by ckc alone and holds the decision register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ckc
+     - in
+     - controller clock from the clock generator, one rising edge a clock
+   * - rst_n, en, trim[7:0]
+     - in
+     - as the pins
+   * - d
+     - in
+     - comparator decision of the cycle that just ended
+   * - pre
+     - out
+     - front end in bias mode, hold switch closed
+   * - run
+     - out
+     - modulator cycle
+   * - int_rst
+     - out
+     - integrator reset
+   * - bs
+     - out
+     - decision applied in this cycle, to the DAC and the front end
+   * - sel[7:0]
+     - out
+     - one-hot single unit of the DEM rotation
+   * - dout[11:0], valid
+     - out
+     - as the pins
 
 Bias current
 ------------
@@ -100,9 +139,13 @@ current is 1.25 mV on vg. C_s is a 5 pF MIM capacitor (50 × 50 µm) from vg to
 vdd, about 6.5 pF with the gates on vg. The charge budget for a 1 % change
 over a 0.5 ms hold is therefore 8 fC, or 16 pA of leakage, and 8 pA is
 allotted. C_s goes to vdd rather than to vss so that a supply step within a
-hold leaves the VSG of every source unchanged. The hold switch is a
-bootstrapped T-switch whose middle node a follower of vg drives while it is
-open.
+hold leaves the VSG of every source unchanged. The hold switch of this
+revision is one nfet on the substrate between vg and the loop amplifier's
+output, which a follower of vg drives through a second nfet while the
+switch is open. The bootstrap that the
+specification asks for, with the switch's outer terminal and body held at vg
+so that neither its channel nor a junction stands off a voltage against vg,
+is not built yet.
 
 Characteristics
 ---------------
@@ -222,7 +265,7 @@ Departures from the original design
      - I_B about 50 nA, R_BIAS about 1 MΩ
      - DAC settling at 20 kHz and leakage at 85 °C
    * - one 2 ms pre-charge per conversion
-     - 2 ms at start, then one clock in ten
+     - 1 ms at start, then one clock in ten
      - SKY130 hold leakage when hot
    * - tracking ΔΣ with K from 1 to 19
      - first-order charge balancing with fixed α = 27/2

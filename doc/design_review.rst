@@ -6,7 +6,8 @@ requirements alone. Each finding below was worked as a concrete case. The
 table keeps the failing case, its severity, the fix taken and the test or run
 that covers it. A finding whose test is not built yet names the open item in
 the pending list that holds it. Findings R1 to R12 come from the first
-review, S1 and S2 from a second reading of the plan and the specification.
+review, S1 and S2 from a second reading of the plan and the specification,
+and T1 to T5 from a review of the revised plan against the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,9 @@ review, S1 and S2 from a second reading of the plan and the specification.
        off about 0.8 V. A minimum nfet leaks about 0.1 nA at 85 °C, a 5 %
        current change in one hold.
      - serious
-     - A follower of vg drives the middle node and the bootstrap of the
-       T-switch while it is open. The start-up device is long-channel.
+     - A follower of vg drives the middle node of the hold switch while it
+       is open. The start-up device is long-channel. The bootstrap of the
+       switch's body is not built yet (T3).
      - hold_droop at 85 °C at every corner, loop amplifier off
    * - R3
      - A single-stage loop amplifier of 40 to 45 dB leaves 2 to 6 mV at its
@@ -109,20 +111,17 @@ review, S1 and S2 from a second reading of the plan and the specification.
        open-loop OTA and moved its output by a DAC step or more before the
        decision.
      - serious
-     - The strobe is now a 0.2 µs pulse at the rising clk edge, while C_int
-       still closes the loop and the swap is on. The loop then absorbs the
-       comparator's kick for 3.4 to 7.1 µs before phi2e opens C_int, and
-       phi2 undoes the swap after that. The bs latch keeps the old decision
-       until ckc. The strobe fires only in a modulator cycle, because at the
-       end of a pre-charge clock the OTA is in unity gain and its output
-       carries no decision. An intermediate order that fired the strobe after
-       phi2e, as first proposed, was simulated in the whole sensor and
-       failed, because the comparator's kick halved the open-loop OTA output
-       before the decision.
-     - own rows kick_recovery, phi2e_before_phi2, strobe_low_before_ckc and
-       integration_window on the clkgen bench at every corner, the comparator
-       rows, and function_typical and function_corners (pending: not yet in
-       the sign-off)
+     - The comparator reads the lower plates of C_int, not the OTA output,
+       and fires after phi2e has opened C_int and before phi2 undoes the
+       swap. ckc then clocks the decision into the bs flip-flop. Two earlier
+       orders were simulated in the whole sensor and failed: a strobe on the
+       open-loop OTA output after phi2e (the kick halved that output before
+       the decision) and a strobe while C_int closed the loop (the kick was
+       not absorbed in time, T1).
+     - own rows strobe_after_phi2e, strobe_before_phi2, phi2e_before_phi2,
+       clkgen_order and clkgen_edges at every corner, the comparator rows,
+       gap_order_convert and gap_order_sensor on the whole sensor, and
+       function_typical and function_corners
    * - S2
      - Two binding rows (hold droop and supply shift) and the ripple row are
        stated on the extracted front end, but the plan put one row in the
@@ -133,3 +132,42 @@ review, S1 and S2 from a second reading of the plan and the specification.
        holds hold_droop and supply_shift at every corner and ripple_shift at
        tt. The binding rows stay open until their extracted figures pass.
      - pending: layout_fe (the front end is not drawn yet)
+   * - T1
+     - The loop had 3.4 to 7.1 µs to absorb the comparator's kick before
+       phi2e, against a closed-loop time constant of up to 3.4 µs, so 30 to
+       42 % of the kick stayed on C_int, about 2.6 °C before trim.
+     - serious
+     - The comparator reads the floating lower plates of C_int after phi2e,
+       so its kick charge returns when it resets (0.012 % of a step at tt in
+       the settle bench).
+     - integrator_settling, whose figure adds the kick residue from a
+       second run with the strobe idle, at every corner, and the settle
+       bench's printed kick_residue_pct
+   * - T2
+     - In idle the hold switch stays open with the units conducting, vg
+       leaks towards vss, and the disabled sensor draws tens of µA.
+     - serious
+     - A controller output pd pulls vg to vdd while en is low or in reset.
+     - pending: power_down (not built yet)
+   * - T3
+     - A capacitor-bootstrapped hold switch cannot close at start-up, and the
+       hold switch of the first circuit is a plain nfet on the substrate.
+     - serious
+     - The passive bootstrap of the original, with the switch's outer
+       terminal and body held at vg by the follower while open.
+     - pending: hold_bootstrap (not built yet)
+   * - T4
+     - A whole-sensor clock cost 12 to 16 s of CPU, so the whole-sensor rows
+       did not fit the CI time.
+     - serious
+     - The clock generator's slow RC edges and the front end's route logic
+       were cut, KLU is used, and every whole-sensor run prints its CPU
+       seconds, timepoints and iterations a clock.
+     - the figures printed by the convert and sensor benches, and CI's
+       printed wall time
+   * - T5
+     - A gate-bootstrapped hold switch makes its injection follow the
+       supply and boosts its gate to about 3.2 V at ff_hot.
+     - minor
+     - The passive bootstrap of T3 has no boosted gate.
+     - supply_shift at every corner (pending: hold_bootstrap)

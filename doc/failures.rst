@@ -182,33 +182,136 @@ cycle after every pre-charge therefore applied an arbitrary packet. The
 comparator now takes run and fires only at the end of a modulator cycle, so
 d keeps the last valid decision through a pre-charge clock.
 
-Open: bs moved before ckc in a whole-sensor run
------------------------------------------------
+bs moved before ckc in a whole-sensor run
+-----------------------------------------
 
-In the last 46-clock whole-sensor run at tt, bs took the new decision during
-phi2, between 0.2 and 4.1 µs after the strobe and before ckc rose, so the
-VBE units switched within the integration and disturbed the summing node by
-0.14 V. The saved points are 4 µs apart there, so the moment is not
-resolved. The comparator alone, with the same tolerances, holds bs until
-ckc. The run used trtol = 10, which lets the simulator take steps of several
-microseconds across a latch whose neighbours are still moving, and the
-loose tolerances are suspected. They have been removed from the whole-sensor
-decks, but no whole-sensor run has been repeated since, so the whole-sensor
-rows stay open.
+In a 46-clock whole-sensor run at tt, bs took the new decision during phi2,
+between 0.2 and 4.1 µs after the strobe and before ckc rose, because the bs
+latch of the first comparator was transparent while ckc was high and held
+by its own feedback otherwise. It was first replaced by a master-slave
+flip-flop of transmission gates on ckc inside the comparator. In 30-clock
+whole-sensor runs at tt that flip-flop still changed state 2 to 260 ns
+before ckc in 6 of 8 transitions, each time inside one timestep in which
+ckc had not moved, which no path in the circuit allows, so the simulator
+had settled on the other state of the latch (see below). The decision
+register now lives in the controller, whose flip-flops are standard cells:
+the controller takes the SR latch output d on ckc and returns bs to the DAC
+and the front end through an output cell. The gap-order count of the
+whole-sensor benches (bs moving only between ckc and phi1, swap only with
+phi2) then read 0.
 
-Open: the clock generator stopped in a whole-sensor run
--------------------------------------------------------
+The clock generator stopped in a whole-sensor run
+-------------------------------------------------
 
-A 47-clock whole-sensor run at tt with the default tolerances, made after the
-kick-recovery delay was added, ran with phi2 and phi2e low throughout and
-ckc following clk, so the delay chain had stopped with t3 high. Its
-operating point was correct (every tap low). An earlier integrator bench
-that used the clock generator had also stopped after one run cycle, with the
-tap t2 at 3.1 V, above the supply, which points at the voltage-dependent
-body expression of res_xhigh_po in the RC delays rather than at the logic.
-The clock generator's own bench, with the same loads, runs correctly at all
-three corners. The cause is not found yet, and the whole-sensor rows stay
-open.
+A 47-clock whole-sensor run at tt stopped with phi2 and phi2e low and ckc
+following clk, after the tap t2, a logic output, rose to 4.29 V and stayed
+at 2.98 V on a 1.8 V supply. Only the next stage's res_xhigh_po, whose body
+is a voltage-dependent behavioural resistor, could drive that node there.
+The clock generator was redone without any resistor: five delay stages
+discharge small MIM capacitors through native nfets (nfet_05v0_nvt,
+L = 25 µm, gate on vdd, about 1.7 µA within 25 % over the corners), each
+followed by a restoring inverter. It has 61 MOSFETs in place of 98, draws
+40 nA at tt with its real loads in place of 222 nA, and its bench counts
+no missing or extra edge over 200 clocks at any corner.
+
+Leaking restoring pmos at ss_cold
+---------------------------------
+
+The first cut of the new clock generator drew 186 nA at ss_cold, 223 nA of
+it static while clk was low. pfet_01v8_hvt at w = 0.42 µm and l = 0.5 µm
+conducts 45 nA with its gate on vdd in the ss model at -15 °C, while other
+lengths at that width stay below 1 fA. The restoring pmos is now
+l = 0.8 µm.
+
+Delay stages switched inside one timestep
+-----------------------------------------
+
+With the whole-sensor step limit of 1 µs, ngspice took 20 to 25 ns steps on
+the clock generator's delay ramps and switched a stage inside one step, so
+edges came out up to 25 ns early. A stage with a snapping feedback device
+was the worst and was dropped. The clock generator's bench forces a
+timepoint every 20 ns around each clock edge, which matches a 1 ns step
+within about 3 ns. In whole-sensor runs the spacings move by about 15 ns,
+well inside their margins.
+
+StrongARM held at its metastable point by the integration method
+-----------------------------------------------------------------
+
+With the new gap order, a 30-clock whole-sensor run at tt took 5 wrong
+decisions out of 8, and the integrator output walked away. During the strobe
+ngspice took 10 to 16 ns steps, and oa and ob sat together at 0.72 V for
+the whole strobe with 60 mV at the input. The StrongARM regenerates in well
+under 1 ns, and an implicit integration step much longer than that damps
+an unstable mode in place of following it, so the latch stays at its
+metastable point, nothing moves, and the truncation-error control sees no
+reason for a shorter step. At the end of the strobe the reset then decided
+the SR latch. The same happened in a small bench of the clock generator and
+comparator alone (19 wrong of 38 at 5 mV). Forced timepoints every 1 ns from
+60 to 180 ns after each rising clk edge, which covers the strobe and the
+decision at every corner, gave 0 wrong of 38 at tt, ss_cold and ff_hot;
+1.25 ns left 14 wrong at ff_hot. Every whole-sensor deck includes those
+timepoints (benches/strobe_steps.spice). The first cut's "timestep race"
+above was most likely the same effect.
+
+Route latch stuck in a wrong operating point
+--------------------------------------------
+
+A ten-device route cell with a cross-coupled latch pulling down into vcas
+settled in a stuck DC solution (vcas at 1.14 V, cascode gates half-way,
+about 10 nA in the loop), because its off side floated and the leakage of
+the half-on pull-up held the weak vcas node high. Each route cell now
+drives both ends of its pass network (a and b) from sel and sel_b through
+static pull-up and pull-down pairs, so no node floats (12 MOSFETs a unit,
+124 for the route logic in place of 280).
+
+Route freeze raced sel
+----------------------
+
+The route logic holds every route while swap and the shared swap_off line
+are both low, which covers the ordering delay after pre falls. A freeze
+derived from run alone lost the race to a sel edge 0.5 ns early, so a route
+moved while the hold switch was opening. A 3 ns RC of res_high_po on each
+sel raises the tolerance to 1.5 ns at all five corners tried (2 ns fails at
+ff_hot). Widening the swap_off gate slowed its rising edge and let an a
+node lift the previously-on gate before its partner turned on (2.4 mV at
+ss_cold), so the gate stays at minimum size.
+
+vcas chain without res_xhigh_po
+-------------------------------
+
+The 8 MΩ res_xhigh_po string that set vcas was replaced by eight pfet
+segments with their gates on vcas, above the same cascode replica. A pfet
+source follower to stiffen vcas had no headroom (its gate must sit about
+0.9 V below vcas, which is only 0.25 to 0.3 V at ss_cold). Equal segments
+pinched near vcr and left rc4 to rc7 up to 0.14 V from their nodesets, and
+the first Newton pass then overflowed R_BIAS's res_xhigh_po model in 1 of
+20 dem samples and 14 of 520 operating points. Segments tapered from 17 to
+1 µm gave 0 of 520 operating points and 0 of 120 dem samples. The unit
+sources keep 0.33 to 0.49 V across them at tt, ss_cold, ff_hot and both
+crossings of process and temperature.
+
+Controller gates miscounted on the kit's transistors
+----------------------------------------------------
+
+The controller's gate netlist on sky130_fd_sc_hd transistors miscounted,
+with a dfstp_1 flop setting on a falling ckc. ngspice stepped across each
+5 ns ckc ramp in about 1.6 ns steps, so the clock, every flop and the logic
+behind them were solved in one timepoint: master latches took the D their
+neighbours had just changed, and slave latches passed D on falling edges.
+The gate bench and the power bench now drive ckc with 100 ps ramps and
+force timepoints every 20 ps from 0.1 to 0.56 ns after each edge (about 30
+errors in 30 clocks before, 0 in 52 clocks after). An Icarus run of the same
+mapped netlist with the kit's Verilog models had matched the RTL, and the
+operating point had converged without help. The RTL reference in the gate
+bench is clocked 5 µs after the gates, because d_cosim clocked twice when
+its ckc edge fell on the gates' own edges.
+
+Waveform times repeated
+-----------------------
+
+wrdata printed 11 digits, so gate-run timepoints closer than 0.1 ps came out
+with equal times and the power bench's reader refused the file. The bench
+sets numdgt = 15.
 
 Devices outside the model bins
 ------------------------------
@@ -226,3 +329,36 @@ In the first ota_loop bench, `alter … acmag` reset the 180° phase of one
 injection, so the differential test became a common-mode one, and a shorted
 loop break still held its node to AC ground through the 1 F. Both were
 corrected before the figures above were taken.
+
+Kick residue in the closed-loop order
+-------------------------------------
+
+With the strobe fired while C_int still closed the loop, the loop had 3.4 to
+7.1 µs to absorb the comparator's kick before phi2e opened C_int. The
+closed-loop time constant is 2.8 to 3.4 µs, so 30 to 42 % of the kick was
+still on C_int at ss_cold, and a kick left unabsorbed moved the ΔVBE step
+from 136.3 to 148.6 mV and the VBE step from -121.1 to -126.6 mV, about
+2 counts over 230 cycles. Seven time constants do not fit in the clock. The
+comparator now reads the lower plates of C_int (intp, intn) and fires after
+phi2e has opened them. Those plates then float with C_int, so the kick's
+charge stays on that island and returns when the comparator resets, and the
+OTA output is no longer part of the decision. In the settle bench, which runs
+the same steps with the strobe firing and idle, the kick leaves 0.012 % of a
+DAC step at tt, 0.008 % at ss_cold and 0.002 % at ff_hot (schematic, signoff
+sim settle at each corner). The clock
+generator no longer needs a kick-recovery delay.
+
+Cost of a whole-sensor clock
+----------------------------
+
+A 32-clock whole-sensor run at tt (the first circuit, default tolerances)
+took 11.8 s of CPU a clock, with 558 accepted timepoints a clock, 28 % of
+all timepoints rejected and 5.3 Newton iterations a point. 70 % of the time
+went into device loading, which scales with the 636 MOSFETs. Sorting the
+accepted timepoints by their place in the clock showed that about 330 of
+them fell within 1 µs of the clock generator's RC taps, whose slow edges
+crossed the Schmitt triggers (5 to 6 µs after each clk edge), and only
+about 45 in the quiet 45 µs, where the 1 µs step limit held. A larger
+step limit (5 µs) therefore changed nothing, and the KLU solver saved 8 %
+(factor time halved, load time unchanged). The clock generator was redone
+with short, sharp delays, and the front end's route logic was cut.

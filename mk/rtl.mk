@@ -28,6 +28,11 @@ $(RTL_BUILD)/ctrl_tb.vvp: tb/ctrl_tb.sv $(RTL_SOURCES)
 ctrl_cosim: $(RTL_BUILD)/bhatherm_ctrl.vvp
 	ngspice -b tb/ctrl_cosim.sp | tee $(RTL_BUILD)/ctrl_cosim.log | grep "^ctrl_cosim\|error"
 
-ctrl_gates: $(RTL_BUILD)/bhatherm_ctrl_gates.spice
-	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(RTL_BUILD)/.spiceinit
-	cd $(RTL_BUILD) && ngspice -b $(CURDIR)/tb/ctrl_gates.sp | tee ctrl_gates.log | grep "^ctrl_gates\|error"
+# the gates on the kit's transistors against the RTL, through the sign-off simulator
+SIGNOFF ?= signoff
+
+ctrl_gates: $(RTL_BUILD)/bhatherm_ctrl_gates.spice $(RTL_BUILD)/bhatherm_ctrl.vvp
+	printf '%s\n' 'include = "signoff/bhatherm.limits.toml"' 'name = "ctrl_gates"' '[[bench]]' \
+	    'name = "ctrl_gates"' 'deck = "tb/ctrl_gates.sp"' 'minutes = 40' > $(RTL_BUILD)/ctrl_gates.toml
+	PDK_ROOT=$(PDK_ROOT) $(SIGNOFF) sim $(RTL_BUILD)/ctrl_gates.toml ctrl_gates --corner tt | tee $(RTL_BUILD)/ctrl_gates.log
+	grep -Eq '[:,] errors=0(,|$$)' $(RTL_BUILD)/ctrl_gates.log

@@ -4,17 +4,18 @@ module bhatherm_ctrl (
     input  logic        ckc,
     input  logic        rst_n,
     input  logic        en,
-    input  logic        bs,
+    input  logic        d,
     input  logic [7:0]  trim,
     output logic        pre,
     output logic        run,
     output logic        int_rst,
+    output logic        bs,
     output logic [7:0]  sel,
     output logic [11:0] dout,
     output logic        valid
 );
 
-    localparam int WARM_CLOCKS = 40;
+    localparam int WARM_CLOCKS = 20;
     localparam int CONV_CLOCKS = 4096;
 
     typedef enum logic [1:0] {IDLE, WARM, CONV} mode_t;
@@ -25,17 +26,16 @@ module bhatherm_ctrl (
     logic [11:0] ones;
     logic [2:0]  p;
     logic [2:0]  q;
-    logic        bs_applied;
 
     // cycle that is ending at this edge
     logic last_warm, last_conv, packet_one;
     assign last_warm  = (mode == WARM) && (clock_index == WARM_CLOCKS - 1);
     assign last_conv  = (mode == CONV) && (clock_index == CONV_CLOCKS - 1);
-    assign packet_one = run && bs_applied;
+    assign packet_one = run && bs;
 
     // pointers after the ended cycle
     logic [2:0] p_next, q_next;
-    assign p_next = (run && !bs_applied) ? p + 3'd1 : p;
+    assign p_next = (run && !bs) ? p + 3'd1 : p;
     assign q_next = pre ? q + 3'd1 : q;
 
     // ones-count with the ended cycle, plus trim, saturated
@@ -52,7 +52,7 @@ module bhatherm_ctrl (
             ones        <= '0;
             p           <= '0;
             q           <= '0;
-            bs_applied  <= 1'b0;
+            bs          <= 1'b0;
             pre         <= 1'b0;
             run         <= 1'b0;
             int_rst     <= 1'b1;
@@ -60,7 +60,7 @@ module bhatherm_ctrl (
             dout        <= '0;
             valid       <= 1'b0;
         end else begin
-            bs_applied <= bs;
+            bs         <= d;
             valid      <= 1'b0;
 
             // pointers and count from the ended cycle

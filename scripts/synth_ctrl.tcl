@@ -44,9 +44,9 @@ hierarchy -top bhatherm_ctrl
 write_spice -big_endian $build/bhatherm_ctrl_core.spice
 
 # power pins and the wrapper subckt, ports bit by bit
-set ports {ckc rst_n en bs}
+set ports {ckc rst_n en d}
 for {set bit 7} {$bit >= 0} {incr bit -1} { lappend ports trim_${bit}_ }
-lappend ports pre run int_rst
+lappend ports pre run int_rst bs
 for {set bit 7} {$bit >= 0} {incr bit -1} { lappend ports sel_${bit}_ }
 for {set bit 11} {$bit >= 0} {incr bit -1} { lappend ports dout_${bit}_ }
 lappend ports valid

@@ -3,7 +3,7 @@
 module ctrl_tb;
 
     localparam int PERIOD = 50_000;
-    localparam int WARM = 40;
+    localparam int WARM = 20;
     localparam int CONV = 4096;
 
     logic        ckc = 1'b0;
@@ -11,13 +11,13 @@ module ctrl_tb;
     logic        en = 1'b0;
     logic        d = 1'b0;
     logic [7:0]  trim = 8'd0;
-    logic        pre, run, int_rst, valid;
+    logic        pre, run, int_rst, bs, valid;
     logic [7:0]  sel;
     logic [11:0] dout;
 
     bhatherm_ctrl dut (
-        .ckc(ckc), .rst_n(rst_n), .en(en), .bs(d), .trim(trim),
-        .pre(pre), .run(run), .int_rst(int_rst), .sel(sel), .dout(dout), .valid(valid)
+        .ckc(ckc), .rst_n(rst_n), .en(en), .d(d), .trim(trim),
+        .pre(pre), .run(run), .int_rst(int_rst), .bs(bs), .sel(sel), .dout(dout), .valid(valid)
     );
 
     int failures = 0;
@@ -90,6 +90,7 @@ module ctrl_tb;
                 ref_q = (ref_q + 1) % 8;
             end
             applied = d;
+            if (bs !== applied) fail($sformatf("bs=%b applied=%b index=%0d", bs, applied, index));
         end
         if (rst_n && !en) begin
             ref_run = 1'b0;
@@ -125,11 +126,11 @@ module ctrl_tb;
         // reset values
         #100 rst_n = 1'b0;
         #1000;
-        if ((^{pre, run, int_rst, sel, dout, valid}) === 1'bx) begin
+        if ((^{pre, run, int_rst, bs, sel, dout, valid}) === 1'bx) begin
             unknowns++;
             fail("unknown output in reset");
         end
-        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || valid !== 1'b0)
+        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || bs !== 1'b0 || valid !== 1'b0)
             fail("reset values");
         rst_n = 1'b1;
         en = 1'b1;
@@ -138,7 +139,7 @@ module ctrl_tb;
         // warm-up and two conversions
         repeat (WARM + 2 * CONV + 3) begin
             tick();
-            if ((^{pre, run, int_rst, sel, dout, valid}) === 1'bx) unknowns++;
+            if ((^{pre, run, int_rst, bs, sel, dout, valid}) === 1'bx) unknowns++;
         end
         if (valid_count != 2) fail($sformatf("valid pulses %0d", valid_count));
 

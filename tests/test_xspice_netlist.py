@@ -1,7 +1,6 @@
 import importlib.util
 import json
 import pathlib
-import shutil
 import subprocess
 
 import numpy as np
@@ -71,13 +70,13 @@ vd d 0 0
 vz z 0 0
 ain [ckc rst_n en d z z z z z z z z] [ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0] tolevel
 .model tolevel adc_bridge(in_low=0.7 in_high=0.9)
-xl ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0 pre_d run_d int_rst_d s7 s6 s5 s4 s3 s2 s1 s0
+xl ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0 pre_d run_d int_rst_d bs_d s7 s6 s5 s4 s3 s2 s1 s0
 + o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 v bhatherm_ctrl_logic
 aout [pre_d run_d int_rst_d s0 s1] [pre run int_rst sel0 sel1] toanalog
 .model toanalog dac_bridge(out_low=0 out_high=1.8)
 .control
 set num_threads=1
-tran 1u 2.7m 0 1u
+tran 1u 1.7m 0 1u
 set wr_singlescale
 wrdata {output} v(pre) v(run) v(int_rst) v(sel0) v(sel1)
 .endc
@@ -91,7 +90,6 @@ def edges(time, wave):
     return [(round(time[i + 1] * 1e6), bool(high[i + 1])) for i in index]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_controller_gates_sequence(tmp_path):
     netlist = ROOT / "build" / "rtl" / "bhatherm_ctrl_logic.spice"
     assert netlist.is_file(), "run make logic first"
@@ -100,9 +98,9 @@ def test_controller_gates_sequence(tmp_path):
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=300)
     data = np.loadtxt(tmp_path / "out.txt")
     time, pre, run, int_rst, sel0, sel1 = data.T
-    # first ckc after reset starts the 40 warm clocks, conversion clock 0 is at the 41st
-    assert edges(time, pre) == [(50, True), (2100, False), (2550, True), (2600, False)]
-    assert edges(time, run) == [(2100, True), (2550, False), (2600, True)]
-    assert edges(time, int_rst) == [(2100, False)]
+    # first ckc after reset starts the 20 warm clocks, conversion clock 0 is at the 21st
+    assert edges(time, pre) == [(50, True), (1100, False), (1550, True), (1600, False)]
+    assert edges(time, run) == [(1100, True), (1550, False), (1600, True)]
+    assert edges(time, int_rst) == [(1100, False)]
     # q moves after every pre-charge, p after every dVBE cycle (d held at 0 here)
     assert edges(time, sel1)[:2] == [(100, True), (150, False)]
