@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from waveforms import crossings, read_table
+
 NGSPICE = "ngspice"
 PERIOD = 50e-6
 WARM_CLOCKS = 20
@@ -38,35 +40,7 @@ class PowerError(RuntimeError):
 
 
 def read_waveforms(path, columns):
-    try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise PowerError(f"cannot read {path}: {error}") from None
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise PowerError(f"{path} lacks {', '.join(missing)}")
-    if any(len(row) != len(names) for row in rows):
-        raise PowerError(f"{path} has a row of the wrong length")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise PowerError(f"{path} has a value that is not a number") from None
-    if len(table) < 2 or not np.all(np.isfinite(table)):
-        raise PowerError(f"{path} is empty or holds nan")
-    waves = {name: table[:, names.index(name)] for name in columns}
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise PowerError(f"{path} has time that does not increase")
-    return waves
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return read_table(path, columns, PowerError)
 
 
 def average(time, signal, start, end):

@@ -15,6 +15,8 @@ import sys
 
 import numpy as np
 
+from waveforms import crossings, read_table as read_any
+
 ALPHA = 27 / 2
 COLUMNS = ("time", "clk", "run", "int_rst", "bs", "e_l", "e_r", "outp", "outn")
 EDGE_COLUMNS = ("time", "clk", "phi1", "phi2", "phi2e", "ckc", "swap", "bs")
@@ -35,39 +37,11 @@ class WaveformError(ValueError):
 
 
 def read_table(path, columns):
-    try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error}") from None
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise WaveformError(f"{path} lacks {', '.join(missing)}")
-    if any(len(row) != len(names) for row in rows):
-        raise WaveformError(f"{path} has a row of the wrong length")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise WaveformError(f"{path} has a value that is not a number") from None
-    if len(table) < 2 or not np.all(np.isfinite(table)):
-        raise WaveformError(f"{path} is empty or holds nan")
-    waves = {name: table[:, names.index(name)] for name in columns}
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise WaveformError(f"{path} has time that does not increase")
-    return waves
+    return read_any(path, columns, WaveformError)
 
 
 def read_waveforms(path):
     return read_table(path, COLUMNS)
-
-
-def crossings(time, signal, level, rising):
-    above = signal > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def cycles(waves):

@@ -50,8 +50,8 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - The controller runs on ckc, which rises in the gap after phi2 and
        phi2e fall. Inside the front end the hold switch opens before the
        bypass and the routes change.
-     - clkgen bench (order and spacing at every corner), and function_corners
-       (pending: the whole-sensor runs are not in the sign-off yet)
+     - clkgen bench (order and spacing at every corner), gap_order_convert
+       and gap_order_sensor, and function_corners
    * - R5
      - OTA stability was benched only in phi2. With feedback factors up to 1
        in phi1, reset and VBE cycles, a design tuned for phi2 falls to about
@@ -83,9 +83,11 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - A 1024-clock whole-circuit run would take 30 to 90 minutes.
      - serious
      - 256 clocks at tt and 128 modulator cycles at the corners. The
-       controller runs through d_cosim in whole-circuit runs.
-     - the timed 20-clock whole-circuit run (13.5 minutes); whole-sensor runs
-       are make targets until they fit the CI time
+       controller runs as XSPICE gates synthesised by Yosys, because
+       d_cosim drops input events inside a rejected step.
+     - the convert and sensor benches in the sign-off, which print their CPU
+       seconds, timepoints and iterations a clock, and CI's printed wall
+       time (see T4)
    * - R10
      - A drawn front end needs DRC, LVS and extraction, which a configuration
        of kind models does not run.

@@ -2,11 +2,13 @@ import importlib.util
 import os
 import pathlib
 import re
+import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("power", ROOT / "benches" / "power.py")
 power = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(power)

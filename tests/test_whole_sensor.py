@@ -1,10 +1,12 @@
 import importlib.util
 import pathlib
+import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("whole_sensor", ROOT / "benches" / "whole_sensor.py")
 whole_sensor = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(whole_sensor)
