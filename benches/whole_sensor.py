@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Figures of a whole-sensor run: ones-count against the front end's own ratio,
-gap-order errors of bs and swap, and the simulator's cost a clock.
+wrong decisions, gap-order errors of bs and swap, and the simulator's cost a clock.
 
 The deck writes, in $SIGNOFF_DIR, BENCH.txt (time clk run int_rst bs e_l e_r
 outp outn, linearised) and BENCH_edges.txt (time clk phi1 phi2 phi2e ckc swap
@@ -21,6 +21,7 @@ ALPHA = 27 / 2
 COLUMNS = ("time", "clk", "run", "int_rst", "bs", "e_l", "e_r", "outp", "outn")
 EDGE_COLUMNS = ("time", "clk", "phi1", "phi2", "phi2e", "ckc", "swap", "bs")
 SETTLED = 1e-6
+DECIDED = 5e-3
 SWAP_LAG = 200e-9
 SWAP_LEAD = 5e-9
 CKC_STARTED = 0.1
@@ -112,6 +113,14 @@ def count_error(runs, alpha=ALPHA):
     }
 
 
+def decision_errors(records):
+    """Modulator cycles whose bs disagrees with the sign of the integrator output that
+    ended the cycle before, where that output was at least DECIDED away from zero."""
+    return sum(1 for before, after in zip(records[:-1], records[1:])
+               if before["run"] and after["run"] and abs(before["vo"]) >= DECIDED
+               and (before["vo"] > 0) != after["bs"])
+
+
 def gap_order_errors(edges):
     """Clocks in which bs or swap moved outside the gap order.
 
@@ -191,7 +200,9 @@ def main(argv=None):
     base = os.path.join(options.folder, options.bench)
     try:
         waves = read_waveforms(base + ".txt")
-        figures = count_error(conversion(cycles(waves), options.cycles))
+        records = cycles(waves)
+        figures = count_error(conversion(records, options.cycles))
+        figures["decision_errors"] = decision_errors(records)
         figures["gap_order_errors"] = gap_order_errors(read_table(base + "_edges.txt", EDGE_COLUMNS))
         try:
             with open(os.path.join(options.folder, "run.log")) as stream:

@@ -50,8 +50,8 @@ def modulator(vbe=0.65, dvbe=0.05, start=4, clocks=120, halve_swing=False, inver
             ones += applied
         waves["outp"][phi1] = 0.7
         waves["outn"][phi1] = 0.7
-        waves["outp"][phi2] = 0.7 + 1e-3 * state / 2
-        waves["outn"][phi2] = 0.7 - 1e-3 * state / 2
+        waves["outp"][phi2] = 0.7 + 0.05 * state / 2
+        waves["outn"][phi2] = 0.7 - 0.05 * state / 2
         decision = state > 0
     return waves
 
@@ -200,6 +200,27 @@ def gap_record(clocks=12, early_bs=(), late_swap=(), stop_after=None):
     return waves
 
 
+def test_ideal_modulator_decides_right(tmp_path):
+    write(tmp_path / "convert.txt", modulator())
+    records = whole_sensor.cycles(whole_sensor.read_waveforms(tmp_path / "convert.txt"))
+    assert whole_sensor.decision_errors(records) == 0
+
+
+def test_inverted_decisions_are_counted(tmp_path):
+    write(tmp_path / "convert.txt", modulator(invert=True))
+    records = whole_sensor.cycles(whole_sensor.read_waveforms(tmp_path / "convert.txt"))
+    runs = [r for r in records if r["run"]]
+    assert whole_sensor.decision_errors(records) > 0.8 * len(runs)
+
+
+def test_one_flipped_decision_counts_once():
+    records = [{"run": True, "vo": vo, "bs": bs} for vo, bs in
+               [(0.10, False), (-0.02, True), (0.07, False), (0.05, False), (-0.003, True)]]
+    assert whole_sensor.decision_errors(records) == 1
+    records[3]["bs"] = True
+    assert whole_sensor.decision_errors(records) == 0
+
+
 def test_clean_gap_order():
     assert whole_sensor.gap_order_errors(gap_record()) == 0
 
@@ -249,6 +270,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert float(printed["cycles"]) == 100
     assert float(printed["count_error"]) < 1.5
     assert float(printed["gap_order_errors"]) == 0
+    assert float(printed["decision_errors"]) == 0
     assert float(printed["cpu_s_per_clock"]) == pytest.approx(242.393 / 124, rel=1e-3)
 
 
