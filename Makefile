@@ -1,11 +1,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic test pytest signoff convert clean
+.PHONY: all logic layout image test pytest signoff convert clean
 
-all: rtl synth logic
+all: rtl synth logic layout
 
 include mk/rtl.mk
 
@@ -16,6 +17,18 @@ build/rtl/bhatherm_ctrl_logic.spice: scripts/logic_ctrl.ys scripts/xspice_netlis
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/logic_ctrl.log -s scripts/logic_ctrl.ys
 	$(PYTHON) scripts/xspice_netlist.py build/rtl/bhatherm_ctrl_gates.json $@
+
+# the drawn front-end core, and its picture for the datasheet
+layout: build/layout/fe.gds
+
+build/layout/fe.gds: layout/fe.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/fe.py $@
+
+image: doc/fe_layout.png
+
+doc/fe_layout.png: build/layout/fe.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/fe.gds $@
 
 # the whole sensor converting at tt, the sign-off's convert bench alone
 convert: all

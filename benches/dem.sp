@@ -1,4 +1,5 @@
 dem ratio of the front end
+.include circuits/frontend.spice
 vdd vdd 0 {vdd}
 
 * bench drivers, 5 ns source edges through kit inverters
@@ -36,12 +37,12 @@ xdsel5 sel5_n sel5 vdd 0 tb_inv
 xdsel6 sel6_n sel6 vdd 0 tb_inv
 xdsel7 sel7_n sel7 vdd 0 tb_inv
 
-xfe vdd 0 pre run bs phi2 phi2_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 fe
+xfe vdd 0 pre 0 run bs phi2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 frontend
 * res_xhigh_po can lead the operating point astray, so start it near the pre-charge solution
 .nodeset v(xfe.vg)={vdd-1.13} v(xfe.va)={vdd-1.13} v(xfe.vf)={vdd-1.13}
-.nodeset v(xfe.rc1)={vdd-0.05} v(xfe.rc2)={vdd-0.1} v(xfe.rc3)={vdd-0.15} v(xfe.rc4)={vdd-0.2}
-.nodeset v(xfe.rc5)={vdd-0.25} v(xfe.rc6)={vdd-0.3} v(xfe.rc7)={vdd-0.35} v(xfe.vcr)={vdd-0.4}
-.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.rb1)=0.643 v(xfe.rb2)=0.631 v(xfe.rb3)=0.618
+.nodeset v(xfe.xamp.rc1)={vdd-0.05} v(xfe.xamp.rc2)={vdd-0.1} v(xfe.xamp.rc3)={vdd-0.15} v(xfe.xamp.rc4)={vdd-0.2}
+.nodeset v(xfe.xamp.rc5)={vdd-0.25} v(xfe.xamp.rc6)={vdd-0.3} v(xfe.xamp.rc7)={vdd-0.35} v(xfe.xamp.vcr)={vdd-0.4}
+.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.xcore.rb1)=0.643 v(xfe.xcore.rb2)=0.631 v(xfe.xcore.rb3)=0.618
 .nodeset v(e_l)=0.606 v(e_r)=0.656
 
 
@@ -54,15 +55,16 @@ xcdr e_r sum sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
 xbd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* ammeters at 0.3 V and 0.35 V take the held currents in core mode. at 0.3 V the
-* bjts carry under 1 pA, and the 50 mV step keeps the core's dvbe across the cascodes.
-* reading the bjts' own vbe instead would add their is mismatch.
+* ammeters at 0.2 V and 0.25 V take the held currents in core mode, and the 50 mV
+* step keeps the core's dvbe across the cascodes. at 0.3 V the bjts took 0.35 % of the
+* single unit at ff_hot and moved the ratio by +0.1 %. reading the bjts' own vbe
+* instead would add their is mismatch.
 vamp_n amp_n 0 pwl(0 {vdd} 25u {vdd} 25.005u 0)
 xdamp amp_n amp vdd 0 tb_inv
 xswl e_l amp ml 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xswr e_r amp mr 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-vml ml 0 0.3
-vmr mr 0 0.35
+vml ml 0 0.2
+vmr mr 0 0.25
 
 * gear, since the trapezoidal rule rings at long steps and splits the held current
 .option method=gear
@@ -74,6 +76,7 @@ save i(vml) i(vmr)
 tran 0.1u 110u
 set failed = 0
 let lnsum = 0
+let isum = 0
 let k = 0
 while k < 8
   let ta = 36u + 10u * k
@@ -86,6 +89,7 @@ while k < 8
     set failed = 1
   else
     let lnsum = lnsum + ln(ir / il)
+    let isum = isum + il + ir
   end
   let k = k + 1
 end
@@ -97,6 +101,9 @@ else
   let signed = 100 * (ratio / 7 - 1)
   echo "ratio_error_pct = $&error"
   echo "ratio_signed_pct = $&signed"
+  * held unit current, all eight units over the eight positions
+  let current = 1e9 * isum / 64
+  echo "current_na = $&current"
 end
 .endc
 .end

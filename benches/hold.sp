@@ -1,4 +1,5 @@
 hold droop of the front end
+.include circuits/frontend.spice
 vdd vdd 0 {vdd}
 
 * bench drivers, 5 ns source edges through kit inverters
@@ -39,12 +40,12 @@ xdsel5 sel5_n sel5 vdd 0 tb_inv
 xdsel6 sel6_n sel6 vdd 0 tb_inv
 xdsel7 sel7_n sel7 vdd 0 tb_inv
 
-xfe vdd 0 pre run bs phi2 phi2_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 fe
+xfe vdd 0 pre 0 run bs phi2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 frontend
 * res_xhigh_po can lead the operating point astray, so start it near the pre-charge solution
 .nodeset v(xfe.vg)={vdd-1.13} v(xfe.va)={vdd-1.13} v(xfe.vf)={vdd-1.13}
-.nodeset v(xfe.rc1)={vdd-0.05} v(xfe.rc2)={vdd-0.1} v(xfe.rc3)={vdd-0.15} v(xfe.rc4)={vdd-0.2}
-.nodeset v(xfe.rc5)={vdd-0.25} v(xfe.rc6)={vdd-0.3} v(xfe.rc7)={vdd-0.35} v(xfe.vcr)={vdd-0.4}
-.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.rb1)=0.643 v(xfe.rb2)=0.631 v(xfe.rb3)=0.618
+.nodeset v(xfe.xamp.rc1)={vdd-0.05} v(xfe.xamp.rc2)={vdd-0.1} v(xfe.xamp.rc3)={vdd-0.15} v(xfe.xamp.rc4)={vdd-0.2}
+.nodeset v(xfe.xamp.rc5)={vdd-0.25} v(xfe.xamp.rc6)={vdd-0.3} v(xfe.xamp.rc7)={vdd-0.35} v(xfe.xamp.vcr)={vdd-0.4}
+.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.xcore.rb1)=0.643 v(xfe.xcore.rb2)=0.631 v(xfe.xcore.rb3)=0.618
 .nodeset v(e_l)=0.606 v(e_r)=0.656
 
 
@@ -64,7 +65,7 @@ xbd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .control
 set num_threads=1
 set numdgt=8
-save i(vib1) v(xfe.vg)
+save i(vib1) v(vdd) v(xfe.vg) v(xfe.pre_d)
 tran 0.1u 575u
 let ia = -1
 let ib = -1
@@ -74,15 +75,31 @@ meas tran ia avg i(vib1) from=65u to=70u
 meas tran ib avg i(vib1) from=565u to=570u
 meas tran vga avg v(xfe.vg) from=65u to=70u
 meas tran vgb avg v(xfe.vg) from=565u to=570u
-if ia > 0 & ib > 0 & vga > 0 & vgb > 0
+
+* pedestal: vg 10 ns ahead of the controller edges at 49.7 us, against vg 10 ns ahead
+* of the bypass and routes moving, when the hold switch is already open
+let half = 0.5 * v(vdd)[0]
+let t_moved = -1
+meas tran t_moved when v(xfe.pre_d)=$&half fall=1
+let vg_closed = -1
+let vg_open = -1
+meas tran vg_closed find v(xfe.vg) at=49.69u
+if t_moved > 49.7u
+  let t_after = t_moved - 10n
+  meas tran vg_open find v(xfe.vg) at=$&t_after
+end
+
+if ia > 0 & ib > 0 & vga > 0 & vgb > 0 & vg_closed > 0 & vg_open > 0
   let droop = 100 * abs(ib - ia) / ia
   let vg_change = 1000 * (vgb - vga)
   let current = 1e9 * ia
+  let pedestal = 1000 * (vg_open - vg_closed)
   echo "droop_pct = $&droop"
   echo "vg_change_mv = $&vg_change"
   echo "current_na = $&current"
+  echo "pedestal_mv = $&pedestal"
 else
-  echo "error: held current not measured"
+  echo "error: held current or pedestal not measured"
 end
 .endc
 .end

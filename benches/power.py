@@ -20,7 +20,7 @@ DECISION_AHEAD = 2e-9
 DECISION_CLEAR = 20e-9
 BS_AHEAD = 2e-6
 EDGE_MATCH = 20e-9
-CONTROLS = ("pre", "run", "int_rst", "bs") + tuple(f"sel{bit}" for bit in range(8))
+CONTROLS = ("pre", "run", "int_rst", "bs") + tuple(f"sel{bit}" for bit in range(8)) + ("pd",)
 SENSOR_COLUMNS = ("time", "supply", "ckc", "d") + CONTROLS
 GATES_COLUMNS = ("time", "supply", "ckc") + CONTROLS
 EDGES_COLUMNS = ("time", "rising", "d")
@@ -28,9 +28,9 @@ EDGES_COLUMNS = ("time", "rising", "d")
 # start of the front end's bias loop, as in the other whole-sensor decks
 NODESETS = """\
 .nodeset v(x1.xfe.vg)={vdd-1.13} v(x1.xfe.va)={vdd-1.13} v(x1.xfe.vf)={vdd-1.13}
-.nodeset v(x1.xfe.rc1)={vdd-0.05} v(x1.xfe.rc2)={vdd-0.1} v(x1.xfe.rc3)={vdd-0.15} v(x1.xfe.rc4)={vdd-0.2}
-.nodeset v(x1.xfe.rc5)={vdd-0.25} v(x1.xfe.rc6)={vdd-0.3} v(x1.xfe.rc7)={vdd-0.35} v(x1.xfe.vcr)={vdd-0.4}
-.nodeset v(x1.xfe.vcas)={vdd-1.31} v(x1.xfe.n_l)=0.656 v(x1.xfe.rb1)=0.643 v(x1.xfe.rb2)=0.631 v(x1.xfe.rb3)=0.618
+.nodeset v(x1.xfe.xamp.rc1)={vdd-0.05} v(x1.xfe.xamp.rc2)={vdd-0.1} v(x1.xfe.xamp.rc3)={vdd-0.15} v(x1.xfe.xamp.rc4)={vdd-0.2}
+.nodeset v(x1.xfe.xamp.rc5)={vdd-0.25} v(x1.xfe.xamp.rc6)={vdd-0.3} v(x1.xfe.xamp.rc7)={vdd-0.35} v(x1.xfe.xamp.vcr)={vdd-0.4}
+.nodeset v(x1.xfe.vcas)={vdd-1.31} v(x1.xfe.n_l)=0.656 v(x1.xfe.xcore.rb1)=0.643 v(x1.xfe.xcore.rb2)=0.631 v(x1.xfe.xcore.rb3)=0.618
 .nodeset v(x1.e_l)=0.606 v(x1.e_r)=0.656
 """
 
@@ -100,6 +100,9 @@ def window(rises, states, clocks):
     start = conversion_start(states)
     if start + clocks >= len(states):
         raise PowerError(f"the run ends before conversion clock {clocks}")
+    powered_down = [index for index, state in enumerate(states[:start + clocks + 1]) if state["pd"]]
+    if powered_down:
+        raise PowerError(f"pd is high in clock {powered_down[0]} after the reset")
     for k in range(1, clocks + 1):
         if states[start + k]["run"] == (k % 10 == 0):
             raise PowerError(f"conversion clock {k} has run = {int(states[start + k]['run'])}")
@@ -167,6 +170,7 @@ def sensor_deck(paths, stop):
     return f"""bhatherm whole sensor, warm-up and conversion clocks for the supply power
 .include {paths['header']}
 .include {paths['netlist']}
+.include {paths['root']}/circuits/frontend.spice
 .include {paths['root']}/circuits/integrator.spice
 .include {paths['root']}/circuits/bhatherm.spice
 .include {paths['root']}/build/rtl/bhatherm_ctrl_logic.spice

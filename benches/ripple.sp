@@ -1,4 +1,5 @@
 supply ripple shift of the front end
+.include circuits/frontend.spice
 * 50 mV peak to peak square ripple at 1 MHz, 20 ns edges, set per run
 vdd vdd vrip dc {vdd}
 vrip vrip 0 pulse(-25m 25m 0 20n 20n 480n 1u)
@@ -38,12 +39,12 @@ xdsel5 sel5_n sel5 vdd 0 tb_inv
 xdsel6 sel6_n sel6 vdd 0 tb_inv
 xdsel7 sel7_n sel7 vdd 0 tb_inv
 
-xfe vdd 0 pre run bs phi2 phi2_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 fe
+xfe vdd 0 pre 0 run bs phi2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 frontend
 * res_xhigh_po can lead the operating point astray, so start it near the pre-charge solution
 .nodeset v(xfe.vg)={vdd-1.13} v(xfe.va)={vdd-1.13} v(xfe.vf)={vdd-1.13}
-.nodeset v(xfe.rc1)={vdd-0.05} v(xfe.rc2)={vdd-0.1} v(xfe.rc3)={vdd-0.15} v(xfe.rc4)={vdd-0.2}
-.nodeset v(xfe.rc5)={vdd-0.25} v(xfe.rc6)={vdd-0.3} v(xfe.rc7)={vdd-0.35} v(xfe.vcr)={vdd-0.4}
-.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.rb1)=0.643 v(xfe.rb2)=0.631 v(xfe.rb3)=0.618
+.nodeset v(xfe.xamp.rc1)={vdd-0.05} v(xfe.xamp.rc2)={vdd-0.1} v(xfe.xamp.rc3)={vdd-0.15} v(xfe.xamp.rc4)={vdd-0.2}
+.nodeset v(xfe.xamp.rc5)={vdd-0.25} v(xfe.xamp.rc6)={vdd-0.3} v(xfe.xamp.rc7)={vdd-0.35} v(xfe.xamp.vcr)={vdd-0.4}
+.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.xcore.rb1)=0.643 v(xfe.xcore.rb2)=0.631 v(xfe.xcore.rb3)=0.618
 .nodeset v(e_l)=0.606 v(e_r)=0.656
 
 

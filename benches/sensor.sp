@@ -1,4 +1,5 @@
 bhatherm whole sensor, warm-up and 128 modulator cycles
+.include circuits/frontend.spice
 .include circuits/integrator.spice
 .include circuits/bhatherm.spice
 .include $ROOT/build/rtl/bhatherm_ctrl_logic.spice

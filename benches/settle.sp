@@ -1,5 +1,5 @@
 integrator settling and summing-node leakage
-
+.include circuits/frontend.spice
 .include circuits/integrator.spice
 
 .subckt bench_inv a y vdd vss
@@ -61,7 +61,7 @@ xbbs bs_s bs vdd vss bench_buf
 xsel1 vss sel_on vdd vss bench_inv
 xsel0 vdd sel_off vdd vss bench_inv
 
-xfe vdd vss pre run bs phi2 phi2_b sel_on sel_off sel_off sel_off sel_off sel_off sel_off sel_off e_l e_r ib1 ib2 fe
+xfe vdd vss pre vss run bs phi2 sel_on sel_off sel_off sel_off sel_off sel_off sel_off sel_off e_l e_r ib1 ib2 frontend
 xbias vdd vss ib1 ib2 vcm vbn vbp vcp bias
 xdac vdd vss e_l e_r bs run phi1 phi1_b phi2 phi2_b sp sn dac
 xint vdd vss sp sn outp outn intp intn vcm vbn vbp vcp run int_rst phi1e phi1e_b phi2e phi2e_b integrator

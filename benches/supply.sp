@@ -1,4 +1,5 @@
 supply shift of the front end
+.include circuits/frontend.spice
 * a static level plus a 10 us ramp within the hold, both set per run
 vdd vdd vramp dc {vdd}
 vramp vramp 0 pulse(0 0 60u 10u 10u 1 2)
@@ -38,12 +39,12 @@ xdsel5 sel5_n sel5 vdd 0 tb_inv
 xdsel6 sel6_n sel6 vdd 0 tb_inv
 xdsel7 sel7_n sel7 vdd 0 tb_inv
 
-xfe vdd 0 pre run bs phi2 phi2_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 fe
+xfe vdd 0 pre 0 run bs phi2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 frontend
 * res_xhigh_po can lead the operating point astray, so start it near the pre-charge solution
 .nodeset v(xfe.vg)={vdd-1.13} v(xfe.va)={vdd-1.13} v(xfe.vf)={vdd-1.13}
-.nodeset v(xfe.rc1)={vdd-0.05} v(xfe.rc2)={vdd-0.1} v(xfe.rc3)={vdd-0.15} v(xfe.rc4)={vdd-0.2}
-.nodeset v(xfe.rc5)={vdd-0.25} v(xfe.rc6)={vdd-0.3} v(xfe.rc7)={vdd-0.35} v(xfe.vcr)={vdd-0.4}
-.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.rb1)=0.643 v(xfe.rb2)=0.631 v(xfe.rb3)=0.618
+.nodeset v(xfe.xamp.rc1)={vdd-0.05} v(xfe.xamp.rc2)={vdd-0.1} v(xfe.xamp.rc3)={vdd-0.15} v(xfe.xamp.rc4)={vdd-0.2}
+.nodeset v(xfe.xamp.rc5)={vdd-0.25} v(xfe.xamp.rc6)={vdd-0.3} v(xfe.xamp.rc7)={vdd-0.35} v(xfe.xamp.vcr)={vdd-0.4}
+.nodeset v(xfe.vcas)={vdd-1.31} v(xfe.n_l)=0.656 v(xfe.xcore.rb1)=0.643 v(xfe.xcore.rb2)=0.631 v(xfe.xcore.rb3)=0.618
 .nodeset v(e_l)=0.606 v(e_r)=0.656
 
 
@@ -69,184 +70,58 @@ set mulist = ( )
 set vbelist = ( )
 set dvbelist = ( )
 
-* static supplies, each pre-charged at its own level
-alter vdd dc = 1.62
-alter @vramp[pulse] = [ 0 0 60u 10u 10u 1 2 ]
-tran 0.1u 500u
-let vbe_sum = 0
-let dvbe_sum = 0
-let k = 0
-while k < 8
-  let t1a = (2 + k) * 50u + 22.5u
-  let t1b = t1a + 2u
-  let t2a = t1a + 25u
-  let t2b = t2a + 2u
-  let el1 = -1
-  let er1 = -1
-  let el2 = -1
-  let er2 = -1
-  meas tran el1 avg v(e_l) from=$&t1a to=$&t1b
-  meas tran er1 avg v(e_r) from=$&t1a to=$&t1b
-  meas tran el2 avg v(e_l) from=$&t2a to=$&t2b
-  meas tran er2 avg v(e_r) from=$&t2a to=$&t2b
-  if el1 < 0 | er1 < 0 | el2 < 0 | er2 < 0
-    set failed = 1
+* three static supplies, each pre-charged at its own level, then 1.8 V moved
+* by -0.18 and +0.18 V within the hold
+let supplies = vector(5)
+let steps = 0 * vector(5)
+let supplies[0] = 1.62
+let supplies[1] = 1.8
+let supplies[2] = 1.98
+let supplies[3] = 1.8
+let supplies[4] = 1.8
+let steps[3] = -0.18
+let steps[4] = 0.18
+let run = 0
+while run < 5
+  let supply = supplies[run]
+  let step = steps[run]
+  alter vdd dc = $&supply
+  alter @vramp[pulse] = [ 0 $&step 60u 10u 10u 1 2 ]
+  tran 0.1u 500u
+  let vbe_sum = 0
+  let dvbe_sum = 0
+  let k = 0
+  while k < 8
+    let t1a = (2 + k) * 50u + 22.5u
+    let t1b = t1a + 2u
+    let t2a = t1a + 25u
+    let t2b = t2a + 2u
+    let el1 = -1
+    let er1 = -1
+    let el2 = -1
+    let er2 = -1
+    meas tran el1 avg v(e_l) from=$&t1a to=$&t1b
+    meas tran er1 avg v(e_r) from=$&t1a to=$&t1b
+    meas tran el2 avg v(e_l) from=$&t2a to=$&t2b
+    meas tran er2 avg v(e_r) from=$&t2a to=$&t2b
+    if el1 < 0 | er1 < 0 | el2 < 0 | er2 < 0
+      set failed = 1
+    end
+    let vbe_sum = vbe_sum + el1
+    let dvbe_sum = dvbe_sum + 0.5 * ((el2 - el1) + (er1 - er2))
+    let k = k + 1
   end
-  let vbe_sum = vbe_sum + el1
-  let dvbe_sum = dvbe_sum + 0.5 * ((el2 - el1) + (er1 - er2))
-  let k = k + 1
-end
-let vbe = vbe_sum / 8
-let dvbe = dvbe_sum / 8
-let mu = 13.5 * dvbe / (vbe + 13.5 * dvbe)
+  let vbe = vbe_sum / 8
+  let dvbe = dvbe_sum / 8
+  let mu = 13.5 * dvbe / (vbe + 13.5 * dvbe)
 * mu is kept in two parts, because a variable holds six digits
-let mu_hi = floor(1e4 * mu)
-let mu_lo = 1e4 * mu - mu_hi
-set mulist = ( $mulist $&mu_hi $&mu_lo )
-set vbelist = ( $vbelist $&vbe )
-set dvbelist = ( $dvbelist $&dvbe )
-alter vdd dc = 1.8
-alter @vramp[pulse] = [ 0 0 60u 10u 10u 1 2 ]
-tran 0.1u 500u
-let vbe_sum = 0
-let dvbe_sum = 0
-let k = 0
-while k < 8
-  let t1a = (2 + k) * 50u + 22.5u
-  let t1b = t1a + 2u
-  let t2a = t1a + 25u
-  let t2b = t2a + 2u
-  let el1 = -1
-  let er1 = -1
-  let el2 = -1
-  let er2 = -1
-  meas tran el1 avg v(e_l) from=$&t1a to=$&t1b
-  meas tran er1 avg v(e_r) from=$&t1a to=$&t1b
-  meas tran el2 avg v(e_l) from=$&t2a to=$&t2b
-  meas tran er2 avg v(e_r) from=$&t2a to=$&t2b
-  if el1 < 0 | er1 < 0 | el2 < 0 | er2 < 0
-    set failed = 1
-  end
-  let vbe_sum = vbe_sum + el1
-  let dvbe_sum = dvbe_sum + 0.5 * ((el2 - el1) + (er1 - er2))
-  let k = k + 1
+  let mu_hi = floor(1e4 * mu)
+  let mu_lo = 1e4 * mu - mu_hi
+  set mulist = ( $mulist $&mu_hi $&mu_lo )
+  set vbelist = ( $vbelist $&vbe )
+  set dvbelist = ( $dvbelist $&dvbe )
+  let run = run + 1
 end
-let vbe = vbe_sum / 8
-let dvbe = dvbe_sum / 8
-let mu = 13.5 * dvbe / (vbe + 13.5 * dvbe)
-* mu is kept in two parts, because a variable holds six digits
-let mu_hi = floor(1e4 * mu)
-let mu_lo = 1e4 * mu - mu_hi
-set mulist = ( $mulist $&mu_hi $&mu_lo )
-set vbelist = ( $vbelist $&vbe )
-set dvbelist = ( $dvbelist $&dvbe )
-alter vdd dc = 1.98
-alter @vramp[pulse] = [ 0 0 60u 10u 10u 1 2 ]
-tran 0.1u 500u
-let vbe_sum = 0
-let dvbe_sum = 0
-let k = 0
-while k < 8
-  let t1a = (2 + k) * 50u + 22.5u
-  let t1b = t1a + 2u
-  let t2a = t1a + 25u
-  let t2b = t2a + 2u
-  let el1 = -1
-  let er1 = -1
-  let el2 = -1
-  let er2 = -1
-  meas tran el1 avg v(e_l) from=$&t1a to=$&t1b
-  meas tran er1 avg v(e_r) from=$&t1a to=$&t1b
-  meas tran el2 avg v(e_l) from=$&t2a to=$&t2b
-  meas tran er2 avg v(e_r) from=$&t2a to=$&t2b
-  if el1 < 0 | er1 < 0 | el2 < 0 | er2 < 0
-    set failed = 1
-  end
-  let vbe_sum = vbe_sum + el1
-  let dvbe_sum = dvbe_sum + 0.5 * ((el2 - el1) + (er1 - er2))
-  let k = k + 1
-end
-let vbe = vbe_sum / 8
-let dvbe = dvbe_sum / 8
-let mu = 13.5 * dvbe / (vbe + 13.5 * dvbe)
-* mu is kept in two parts, because a variable holds six digits
-let mu_hi = floor(1e4 * mu)
-let mu_lo = 1e4 * mu - mu_hi
-set mulist = ( $mulist $&mu_hi $&mu_lo )
-set vbelist = ( $vbelist $&vbe )
-set dvbelist = ( $dvbelist $&dvbe )
-
-* pre-charged at 1.8 V, moved within the hold
-alter vdd dc = 1.8
-alter @vramp[pulse] = [ 0 -0.18 60u 10u 10u 1 2 ]
-tran 0.1u 500u
-let vbe_sum = 0
-let dvbe_sum = 0
-let k = 0
-while k < 8
-  let t1a = (2 + k) * 50u + 22.5u
-  let t1b = t1a + 2u
-  let t2a = t1a + 25u
-  let t2b = t2a + 2u
-  let el1 = -1
-  let er1 = -1
-  let el2 = -1
-  let er2 = -1
-  meas tran el1 avg v(e_l) from=$&t1a to=$&t1b
-  meas tran er1 avg v(e_r) from=$&t1a to=$&t1b
-  meas tran el2 avg v(e_l) from=$&t2a to=$&t2b
-  meas tran er2 avg v(e_r) from=$&t2a to=$&t2b
-  if el1 < 0 | er1 < 0 | el2 < 0 | er2 < 0
-    set failed = 1
-  end
-  let vbe_sum = vbe_sum + el1
-  let dvbe_sum = dvbe_sum + 0.5 * ((el2 - el1) + (er1 - er2))
-  let k = k + 1
-end
-let vbe = vbe_sum / 8
-let dvbe = dvbe_sum / 8
-let mu = 13.5 * dvbe / (vbe + 13.5 * dvbe)
-* mu is kept in two parts, because a variable holds six digits
-let mu_hi = floor(1e4 * mu)
-let mu_lo = 1e4 * mu - mu_hi
-set mulist = ( $mulist $&mu_hi $&mu_lo )
-set vbelist = ( $vbelist $&vbe )
-set dvbelist = ( $dvbelist $&dvbe )
-alter vdd dc = 1.8
-alter @vramp[pulse] = [ 0 0.18 60u 10u 10u 1 2 ]
-tran 0.1u 500u
-let vbe_sum = 0
-let dvbe_sum = 0
-let k = 0
-while k < 8
-  let t1a = (2 + k) * 50u + 22.5u
-  let t1b = t1a + 2u
-  let t2a = t1a + 25u
-  let t2b = t2a + 2u
-  let el1 = -1
-  let er1 = -1
-  let el2 = -1
-  let er2 = -1
-  meas tran el1 avg v(e_l) from=$&t1a to=$&t1b
-  meas tran er1 avg v(e_r) from=$&t1a to=$&t1b
-  meas tran el2 avg v(e_l) from=$&t2a to=$&t2b
-  meas tran er2 avg v(e_r) from=$&t2a to=$&t2b
-  if el1 < 0 | er1 < 0 | el2 < 0 | er2 < 0
-    set failed = 1
-  end
-  let vbe_sum = vbe_sum + el1
-  let dvbe_sum = dvbe_sum + 0.5 * ((el2 - el1) + (er1 - er2))
-  let k = k + 1
-end
-let vbe = vbe_sum / 8
-let dvbe = dvbe_sum / 8
-let mu = 13.5 * dvbe / (vbe + 13.5 * dvbe)
-* mu is kept in two parts, because a variable holds six digits
-let mu_hi = floor(1e4 * mu)
-let mu_lo = 1e4 * mu - mu_hi
-set mulist = ( $mulist $&mu_hi $&mu_lo )
-set vbelist = ( $vbelist $&vbe )
-set dvbelist = ( $dvbelist $&dvbe )
 
 if $failed = 1
   echo "error: a level was not measured"

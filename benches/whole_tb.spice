@@ -26,7 +26,7 @@ x1 vdd 0 clk rst_n en 0 0 0 0 0 0 0 0
 
 * the poly resistors can settle on a false operating point without a start
 .nodeset v(x1.xfe.vg)={vdd-1.13} v(x1.xfe.va)={vdd-1.13} v(x1.xfe.vf)={vdd-1.13}
-.nodeset v(x1.xfe.rc1)={vdd-0.05} v(x1.xfe.rc2)={vdd-0.1} v(x1.xfe.rc3)={vdd-0.15} v(x1.xfe.rc4)={vdd-0.2}
-.nodeset v(x1.xfe.rc5)={vdd-0.25} v(x1.xfe.rc6)={vdd-0.3} v(x1.xfe.rc7)={vdd-0.35} v(x1.xfe.vcr)={vdd-0.4}
-.nodeset v(x1.xfe.vcas)={vdd-1.31} v(x1.xfe.n_l)=0.656 v(x1.xfe.rb1)=0.643 v(x1.xfe.rb2)=0.631 v(x1.xfe.rb3)=0.618
+.nodeset v(x1.xfe.xamp.rc1)={vdd-0.05} v(x1.xfe.xamp.rc2)={vdd-0.1} v(x1.xfe.xamp.rc3)={vdd-0.15} v(x1.xfe.xamp.rc4)={vdd-0.2}
+.nodeset v(x1.xfe.xamp.rc5)={vdd-0.25} v(x1.xfe.xamp.rc6)={vdd-0.3} v(x1.xfe.xamp.rc7)={vdd-0.35} v(x1.xfe.xamp.vcr)={vdd-0.4}
+.nodeset v(x1.xfe.vcas)={vdd-1.31} v(x1.xfe.n_l)=0.656 v(x1.xfe.xcore.rb1)=0.643 v(x1.xfe.xcore.rb2)=0.631 v(x1.xfe.xcore.rb3)=0.618
 .nodeset v(x1.e_l)=0.606 v(x1.e_r)=0.656

@@ -21,11 +21,11 @@ xclkgen vdd vss clk phi1 phi1_b phi2 phi2_b phi1e phi1e_b phi2e phi2e_b ckc stro
 ain [ckc rst_n en d trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0]
 + [ckc_d rst_n_d en_d d_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] bhatherm_to_logic
 xctrl ckc_d rst_n_d en_d d_d trim7_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
-+ pre_d run_d int_rst_d bs_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
++ pre_d run_d int_rst_d bs_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pd_d
 + dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d
 + bhatherm_ctrl_logic
-aout [pre_d run_d int_rst_d bs_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d]
-+ [pre_l run_l int_rst_l bs_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l] bhatherm_to_driver
+aout [pre_d run_d int_rst_d bs_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pd_d]
++ [pre_l run_l int_rst_l bs_l sel7_l sel6_l sel5_l sel4_l sel3_l sel2_l sel1_l sel0_l pd_l] bhatherm_to_driver
 * dout and valid feed only the chip's logic, so they leave as logic levels
 aport [valid_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 + [valid dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] bhatherm_to_analog
@@ -43,9 +43,10 @@ xdsel4 sel4_l sel4 vdd vss bhatherm_driver
 xdsel5 sel5_l sel5 vdd vss bhatherm_driver
 xdsel6 sel6_l sel6 vdd vss bhatherm_driver
 xdsel7 sel7_l sel7 vdd vss bhatherm_driver
+xdpd pd_l pd vdd vss bhatherm_driver
 
 * analog core
-xfe vdd vss pre run bs phi2 phi2_b sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 fe
+xfe vdd vss pre pd run bs phi2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e_l e_r ib1 ib2 frontend
 xbias vdd vss ib1 ib2 vcm vbn vbp vcp bias
 xdac vdd vss e_l e_r bs run phi1 phi1_b phi2 phi2_b sp sn dac
 xint vdd vss sp sn outp outn intp intn vcm vbn vbp vcp run int_rst phi1e phi1e_b phi2e phi2e_b integrator
@@ -73,6 +74,7 @@ cw_strobe strobe vss 8f
 cw_d d vss 5f
 cw_bs bs vss 25f
 cw_pre pre vss 15f
+cw_pd pd vss 10f
 cw_run run vss 25f
 cw_int_rst int_rst vss 15f
 cw_sel0 sel0 vss 10f

@@ -139,13 +139,18 @@ current is 1.25 mV on vg. C_s is a 5 pF MIM capacitor (50 × 50 µm) from vg to
 vdd, about 6.5 pF with the gates on vg. The charge budget for a 1 % change
 over a 0.5 ms hold is therefore 8 fC, or 16 pA of leakage, and 8 pA is
 allotted. C_s goes to vdd rather than to vss so that a supply step within a
-hold leaves the VSG of every source unchanged. The hold switch of this
-revision is one nfet on the substrate between vg and the loop amplifier's
-output, which a follower of vg drives through a second nfet while the
-switch is open. The bootstrap that the
-specification asks for, with the switch's outer terminal and body held at vg
-so that neither its channel nor a junction stands off a voltage against vg,
-is not built yet.
+hold leaves the VSG of every source unchanged.
+
+The hold switch S_h follows the original's passive bootstrap. It is a minimum
+nfet (l = 1 µm) in its own p-well over deep n-well, between vg and the loop
+amplifier's output va. While S_h is open, the follower of vg drives va through
+a second nfet, and the p-well is tied to the follower's output. Neither the
+channel nor a junction of S_h then stands off more than the follower's offset
+against vg, so the switch adds almost no leakage to the hold. The bootstrap
+holds the switch's terminals and body, not its gate drive. The gate swings
+from vss to vdd, so the charge injected on opening moves a little with the
+supply, and that change is inside the supply shift. There is no bootstrap
+capacitor, so S_h closes from the first pre-charge after power-up.
 
 Characteristics
 ---------------

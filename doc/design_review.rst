@@ -33,8 +33,8 @@ and T1 to T5 from a review of the revised plan against the first circuit.
        current change in one hold.
      - serious
      - A follower of vg drives the middle node of the hold switch while it
-       is open. The start-up device is long-channel. The bootstrap of the
-       switch's body is not built yet (T3).
+       is open and holds the switch's isolated p-well (T3). The start-up
+       device is long-channel.
      - hold_droop at 85 °C at every corner, loop amplifier off
    * - R3
      - A single-stage loop amplifier of 40 to 45 dB leaves 2 to 6 mV at its
@@ -155,9 +155,13 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - A capacitor-bootstrapped hold switch cannot close at start-up, and the
        hold switch of the first circuit is a plain nfet on the substrate.
      - serious
-     - The passive bootstrap of the original, with the switch's outer
-       terminal and body held at vg by the follower while open.
-     - pending: hold_bootstrap (not built yet)
+     - The passive bootstrap of the original. The hold switch is an nfet in
+       its own p-well over deep n-well, whose outer terminal and p-well the
+       follower holds at vg while it is open. No bootstrap capacitor is
+       needed.
+     - hold_droop at every corner (0.005 % at ff_hot in a hold bench run
+       of this revision, against 0.087 % before), the hold bench's printed
+       pedestal, and bias_startup through the controller's reset sequence
    * - T4
      - A whole-sensor clock cost 12 to 16 s of CPU, so the whole-sensor rows
        did not fit the CI time.
@@ -172,4 +176,4 @@ and T1 to T5 from a review of the revised plan against the first circuit.
        supply and boosts its gate to about 3.2 V at ff_hot.
      - minor
      - The passive bootstrap of T3 has no boosted gate.
-     - supply_shift at every corner (pending: hold_bootstrap)
+     - supply_shift at every corner

@@ -426,3 +426,103 @@ the rows run in CI's sign-off, eight runs at a time on eight cores, where the
 CPU time a clock is higher than alone (see the README for the figures of
 the sign-off run). Three recorded steps leave a clock above the 5 s aimed
 at, so the whole-sensor benches carry the minutes they need.
+
+Hold switch on the substrate
+----------------------------
+
+The first hold switch was a minimum nfet with its body on vss. Its drain
+junction stood off vg (0.45 to 0.95 V) against the substrate for the whole
+hold, which was most of the held charge's loss: the hold bench at 85 °C gave
+0.071 % at tt and 0.087 % at ff_hot. The switch now sits in its own p-well
+over deep n-well, tied to the follower's output, so its junctions see only
+the follower's offset. The same benches give 0.003 % and 0.005 %. A pfet in
+its own n-well, the other choice, cannot close at ss_cold, because vg sits
+only about 0.45 V above vss there and a gate at vss leaves no overdrive.
+
+Idle current at ff_hot
+----------------------
+
+With pd holding vg at vdd, the idle bench reads 47 nA at tt and 37 nA at
+ss_cold, but 1053 nA at ff_hot against the 200 nA of its row. Nothing that pd
+should turn off still conducts: the rest is leakage of minimum-length devices
+at 85 °C. Of it, the thirteen controller output cells give 649 nA, the front
+end 187 nA, the integrator 113 nA, the clock generator 63 nA and the DAC
+56 nA. The controller's other cells run as XSPICE gates and draw nothing in
+this bench, although the kit's ff_100C_1v95 Liberty gives them about 0.8 µA
+more. The row stays open. It needs long-channel or high-threshold output
+cells and logic, or a supply switch for the logic, while the sensor is idle.
+
+Held current after a pre-charge in a conversion
+-----------------------------------------------
+
+At the end of each pre-charge clock inside a conversion, the held current
+sits 0.2 % (tt) and 3.4 % (ss_cold) above its warm-up value, as the startup
+bench's precharge_shift_pct shows. The loop amplifier's output mirror (apm)
+is parked at vdd while the amplifier is off and held there by its 0.2 pF
+capacitor. When the amplifier turns on, the output sink acts first and pulls
+vg 34 mV low at ss_cold through the closed hold switch, and the loop has not
+recovered when the clock ends. This is open. No row holds it yet, and it
+reaches the reading as a VBE error of about 0.7 mV at ss_cold.
+
+Start-up figure read the clock edges
+------------------------------------
+
+With the controller in the startup bench, every start-up first read 1050 µs.
+The settling window ended on the ckc edge that opens the hold switch, and
+each route change passes about 10 ns of displacement current through the bias
+copy's gate, which crossed the 1 % band. The window now ends 5 µs before that
+edge, and the band skips 0.5 µs after each ckc edge.
+
+Stale controller co-simulation deck
+-----------------------------------
+
+tb/ctrl_cosim.sp reported 13 errors on an unchanged controller. Its output
+list had 24 nodes for the wrapper's 25-bit vector (bs was missing), and its
+check times assumed 40 warm-up clocks. The list and the times now follow the
+wrapper and the 20 warm-up clocks, and the deck reports no error.
+
+Layout: first DRC and LVS passes
+--------------------------------
+
+KLayout and Magic first found psdm spacing between the unit rows and their
+cascodes, li enclosure at contact rows, the vg landing on met3 too close to
+the C_s bottom plate (capm.2b, capm.11) and the xhigh_po strips too close to
+the tap row (poly.9). The contact rows were too short at their ends and the
+implants had been placed by eye. The cascode column's psdm was merged, li
+runs 0.08 µm past the end contacts, vg rises below the plate and the tap row
+moved up. LVS then found the follower's output gate off vf, because the li
+strap from its gate stopped short of the drain stripe. The strap was
+lengthened and LVS matched.
+
+Supply shift after extraction
+-----------------------------
+
+At tt the supply shift rose from 3.5 mK on the schematic without wire loads to
+19.5 mK on the first extracted core. The cause is about 8 fF from vg to the
+substrate, which Magic places mostly on the C_s top plate. Extending the met3
+bottom plate 3 µm past the top plate cut it to 6.5 fF and the shift to
+16.7 mK. Removing that one capacitor from the extracted netlist gives 5.5 mK,
+so it is the main remaining term.
+
+DEM ammeters at 85 °C
+---------------------
+
+The dem bench read 0.088 to 0.115 % over 20 seeds at ff_hot (0.096 % without
+mismatch), while tt and ss_cold stayed under 0.016 %. Its ammeters held e_l
+and e_r at 0.3 and 0.35 V, where at 85 °C the transistors still take 0.35 %
+of the single unit's current and a smaller share of the seven, so the ratio
+read high. The ammeters now sit at 0.2 and 0.25 V, and ff_hot reads -0.013 %
+without mismatch. With the ammeters there, seed 10 at ff_hot solves into the
+false operating point of res_xhigh_po (rb1 at -242 V, vg at 0.18 V) and reads
+99.9 %. That seed solved correctly with the ammeters at 0.3 V, so the front
+end's operating point is marginal there. This is open. The dem_ratio row is
+judged at tt, where all 20 seeds solve.
+
+Comparator seeds voided
+-----------------------
+
+The comparator bench voided every seed whose offset exceeded its 5 mV delay
+overdrive, so the offset over 20 seeds was never measured. A separate bench
+now bisects the plate difference over ±40 mV to 0.08 mV at the integrator's
+common mode, reading the latch outputs at the end of the strobe, and voids no
+seed. The worst of 20 seeds is 8.6 mV at ff_hot.

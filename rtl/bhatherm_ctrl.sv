@@ -11,6 +11,7 @@ module bhatherm_ctrl (
     output logic        int_rst,
     output logic        bs,
     output logic [7:0]  sel,
+    output logic        pd,
     output logic [11:0] dout,
     output logic        valid
 );
@@ -57,11 +58,13 @@ module bhatherm_ctrl (
             run         <= 1'b0;
             int_rst     <= 1'b1;
             sel         <= 8'b0000_0001;
+            pd          <= 1'b1;
             dout        <= '0;
             valid       <= 1'b0;
         end else begin
             bs         <= d;
             valid      <= 1'b0;
+            pd         <= !en;
 
             // pointers and count from the ended cycle
             p <= p_next;

@@ -2,13 +2,13 @@
 
 // d_cosim maps each vector msb first onto its node list
 // in:  {ckc, rst_n, en, d, trim[7:0]}
-// out: {pre, run, int_rst, bs, sel[7:0], valid, dout[11:0]}
+// out: {pre, run, int_rst, bs, sel[7:0], pd, valid, dout[11:0]}
 module bhatherm_ctrl_cosim (
     input  logic [11:0] in_bus,
-    output logic [24:0] out_bus
+    output logic [25:0] out_bus
 );
 
-    logic        pre, run, int_rst, bs, valid;
+    logic        pre, run, int_rst, bs, pd, valid;
     logic [7:0]  sel;
     logic [11:0] dout;
 
@@ -23,10 +23,11 @@ module bhatherm_ctrl_cosim (
         .int_rst(int_rst),
         .bs     (bs),
         .sel    (sel),
+        .pd     (pd),
         .dout   (dout),
         .valid  (valid)
     );
 
-    assign out_bus = {pre, run, int_rst, bs, sel, valid, dout};
+    assign out_bus = {pre, run, int_rst, bs, sel, pd, valid, dout};
 
 endmodule

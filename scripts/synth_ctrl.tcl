@@ -48,6 +48,7 @@ set ports {ckc rst_n en d}
 for {set bit 7} {$bit >= 0} {incr bit -1} { lappend ports trim_${bit}_ }
 lappend ports pre run int_rst bs
 for {set bit 7} {$bit >= 0} {incr bit -1} { lappend ports sel_${bit}_ }
+lappend ports pd
 for {set bit 11} {$bit >= 0} {incr bit -1} { lappend ports dout_${bit}_ }
 lappend ports valid
 

@@ -39,7 +39,7 @@ vd d_b 0 pwl(0 {vdd} 200u {vdd} 200.1u 0 400u 0 400.1u {vdd} 1050u {vdd} 1050.1u
 xd d_b 0 0 vbench vbench d sky130_fd_sc_hd__inv_2
 
 xctrl vdd 0 ckc rst_n en d 0 0 0 0 0 0 0 0
-+ pre run int_rst bs sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ pre run int_rst bs sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 pd
 + dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid bhatherm_ctrl_gates
 
 * each control output drives one buffer of the sensor's output cells
@@ -55,6 +55,7 @@ xlsel4 sel4 0 0 vbench vbench lsel4 sky130_fd_sc_hd__buf_2
 xlsel5 sel5 0 0 vbench vbench lsel5 sky130_fd_sc_hd__buf_2
 xlsel6 sel6 0 0 vbench vbench lsel6 sky130_fd_sc_hd__buf_2
 xlsel7 sel7 0 0 vbench vbench lsel7 sky130_fd_sc_hd__buf_2
+xlpd pd 0 0 vbench vbench lpd sky130_fd_sc_hd__buf_2
 
 * the RTL on the same rst_n, en and d, clocked 5 us after the gates. d_cosim cannot take
 * back an input edge from a rejected timestep, and it clocked twice on the gates' edges
@@ -64,18 +65,18 @@ vckc_rtl ckc_rtl 0 pulse(0 {vdd} 15u 100p 100p 25u 50u)
 .model rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bhatherm_ctrl.vvp"]
 ain [ckc_rtl rst_n en d 0 0 0 0 0 0 0 0] [q_ckc q_rst_n q_en q_d q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0] to_logic
 artl [q_ckc q_rst_n q_en q_d q_t7 q_t6 q_t5 q_t4 q_t3 q_t2 q_t1 q_t0]
-+ [q_pre q_run q_int_rst q_bs q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1 q_sel0 q_valid
++ [q_pre q_run q_int_rst q_bs q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1 q_sel0 q_pd q_valid
 + q_dout11 q_dout10 q_dout9 q_dout8 q_dout7 q_dout6 q_dout5 q_dout4 q_dout3 q_dout2 q_dout1 q_dout0] rtl
-aout [q_pre q_run q_int_rst q_bs q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1 q_sel0 q_valid
+aout [q_pre q_run q_int_rst q_bs q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1 q_sel0 q_pd q_valid
 + q_dout11 q_dout10 q_dout9 q_dout8 q_dout7 q_dout6 q_dout5 q_dout4 q_dout3 q_dout2 q_dout1 q_dout0]
-+ [r_pre r_run r_int_rst r_bs r_sel7 r_sel6 r_sel5 r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_valid
++ [r_pre r_run r_int_rst r_bs r_sel7 r_sel6 r_sel5 r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_pd r_valid
 + r_dout11 r_dout10 r_dout9 r_dout8 r_dout7 r_dout6 r_dout5 r_dout4 r_dout3 r_dout2 r_dout1 r_dout0] to_level
 
 .control
 set num_threads=1
-save i(vdd) vdd pre run int_rst bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 valid
+save i(vdd) vdd pre run int_rst bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pd valid
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
-+ r_pre r_run r_int_rst r_bs r_sel0 r_sel1 r_sel2 r_sel3 r_sel4 r_sel5 r_sel6 r_sel7 r_valid
++ r_pre r_run r_int_rst r_bs r_sel0 r_sel1 r_sel2 r_sel3 r_sel4 r_sel5 r_sel6 r_sel7 r_pd r_valid
 + r_dout0 r_dout1 r_dout2 r_dout3 r_dout4 r_dout5 r_dout6 r_dout7 r_dout8 r_dout9 r_dout10 r_dout11
 + xctrl.ones_0_ xctrl.ones_1_ xctrl.ones_2_ xctrl.ones_3_ xctrl.ones_4_ xctrl.ones_5_
 + xctrl.ones_6_ xctrl.ones_7_ xctrl.ones_8_ xctrl.ones_9_ xctrl.ones_10_ xctrl.ones_11_
@@ -87,9 +88,9 @@ meas tran current avg i(vdd) from=1055u to=2555u
 let current_na = -1e9 * current
 echo "current_na = $&current_na"
 
-linearize vdd pre run int_rst bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 valid
+linearize vdd pre run int_rst bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pd valid
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
-+ r_pre r_run r_int_rst r_bs r_sel0 r_sel1 r_sel2 r_sel3 r_sel4 r_sel5 r_sel6 r_sel7 r_valid
++ r_pre r_run r_int_rst r_bs r_sel0 r_sel1 r_sel2 r_sel3 r_sel4 r_sel5 r_sel6 r_sel7 r_pd r_valid
 + r_dout0 r_dout1 r_dout2 r_dout3 r_dout4 r_dout5 r_dout6 r_dout7 r_dout8 r_dout9 r_dout10 r_dout11
 + xctrl.ones_0_ xctrl.ones_1_ xctrl.ones_2_ xctrl.ones_3_ xctrl.ones_4_ xctrl.ones_5_
 + xctrl.ones_6_ xctrl.ones_7_ xctrl.ones_8_ xctrl.ones_9_ xctrl.ones_10_ xctrl.ones_11_
@@ -106,7 +107,7 @@ while clock le 52
     let at = 6 + 10 * (clock - 1)
   end
 
-  foreach out pre run int_rst bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 valid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
+  foreach out pre run int_rst bs sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 pd valid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
     let gate = v($out)[at]
     let model = v(r_$out)[at]
     let bad = ((gate gt half) ne (model gt half)) + (abs(gate - half) lt 0.3 * half)

@@ -11,13 +11,14 @@ module ctrl_tb;
     logic        en = 1'b0;
     logic        d = 1'b0;
     logic [7:0]  trim = 8'd0;
-    logic        pre, run, int_rst, bs, valid;
+    logic        pre, run, int_rst, bs, pd, valid;
     logic [7:0]  sel;
     logic [11:0] dout;
 
     bhatherm_ctrl dut (
         .ckc(ckc), .rst_n(rst_n), .en(en), .d(d), .trim(trim),
-        .pre(pre), .run(run), .int_rst(int_rst), .bs(bs), .sel(sel), .dout(dout), .valid(valid)
+        .pre(pre), .run(run), .int_rst(int_rst), .bs(bs), .sel(sel), .pd(pd), .dout(dout),
+        .valid(valid)
     );
 
     int failures = 0;
@@ -72,6 +73,7 @@ module ctrl_tb;
         if (run !== expect_run) fail($sformatf("run=%b index=%0d warm=%0d", run, index, warm));
         if (int_rst !== expect_rst) fail($sformatf("int_rst=%b index=%0d warm=%0d", int_rst, index, warm));
         if (sel !== 8'b1 << unit) fail($sformatf("sel=%b unit=%0d index=%0d", sel, unit, index));
+        if (pd !== 1'b0) fail($sformatf("pd=%b index=%0d warm=%0d", pd, index, warm));
     endtask
 
     // reference update at every ckc edge
@@ -126,20 +128,25 @@ module ctrl_tb;
         // reset values
         #100 rst_n = 1'b0;
         #1000;
-        if ((^{pre, run, int_rst, bs, sel, dout, valid}) === 1'bx) begin
+        if ((^{pre, run, int_rst, bs, sel, pd, dout, valid}) === 1'bx) begin
             unknowns++;
             fail("unknown output in reset");
         end
-        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || bs !== 1'b0 || valid !== 1'b0)
+        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || bs !== 1'b0 || pd !== 1'b1 || valid !== 1'b0)
             fail("reset values");
         rst_n = 1'b1;
+
+        // pd stays high through reset release and while en is low
+        repeat (3) tick();
+        #200;
+        if (pd !== 1'b1 || pre !== 1'b0 || run !== 1'b0) fail("outputs with en low after reset");
         en = 1'b1;
         trim = 8'sd17;
 
         // warm-up and two conversions
         repeat (WARM + 2 * CONV + 3) begin
             tick();
-            if ((^{pre, run, int_rst, bs, sel, dout, valid}) === 1'bx) unknowns++;
+            if ((^{pre, run, int_rst, bs, sel, pd, dout, valid}) === 1'bx) unknowns++;
         end
         if (valid_count != 2) fail($sformatf("valid pulses %0d", valid_count));
 
@@ -156,7 +163,16 @@ module ctrl_tb;
         en = 1'b0;
         tick();
         #200;
-        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1) fail("outputs with en low");
+        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || pd !== 1'b1) fail("outputs with en low");
+
+        // pd follows en only at ckc
+        en = 1'b1;
+        #200;
+        if (pd !== 1'b1) fail("pd moved without ckc");
+        en = 1'b0;
+        tick();
+        #200;
+        if (pd !== 1'b1) fail("pd fell while en was low at ckc");
 
         // trim saturation at the low end
         trim = 8'h80;

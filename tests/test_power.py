@@ -25,7 +25,7 @@ PATTERN = [0, 1, 0, 0, 1, 1, 0, 1, 0, 1]
 GATES = """* bhatherm_ctrl on sky130_fd_sc_hd
 
 .subckt bhatherm_ctrl_gates vdd vss ckc rst_n en d trim_7_ trim_6_ trim_5_ trim_4_ trim_3_ trim_2_
-+ trim_1_ trim_0_ pre run int_rst bs sel_7_ sel_6_ sel_5_ sel_4_ sel_3_ sel_2_ sel_1_ sel_0_ dout_11_
++ trim_1_ trim_0_ pre run int_rst bs sel_7_ sel_6_ sel_5_ sel_4_ sel_3_ sel_2_ sel_1_ sel_0_ pd dout_11_
 + dout_10_ dout_9_ dout_8_ dout_7_ dout_6_ dout_5_ dout_4_ dout_3_ dout_2_ dout_1_ dout_0_ valid
 X0 ckc d rst_n vss vss vdd vdd bs sky130_fd_sc_hd__dfrtp_1
 .ends
@@ -91,6 +91,7 @@ def synthetic(clocks, warm=power.WARM_CLOCKS, stop_clock=None, gates=False):
     outputs = {name: Wave() for name in power.CONTROLS}
     outputs["int_rst"] = Wave(VDD)
     outputs["sel0"] = Wave(VDD)
+    outputs["pd"] = Wave(VDD)
     pulses = []
     states = rtl_states(total, warm)
     for n, rise in enumerate(rises):
@@ -108,6 +109,7 @@ def synthetic(clocks, warm=power.WARM_CLOCKS, stop_clock=None, gates=False):
             outputs[name].step(rise + 0.1e-6, VDD * state[name])
         for bit in range(8):
             outputs[f"sel{bit}"].step(rise + 0.1e-6, VDD * (state["unit"] == bit))
+        outputs["pd"].step(rise + 0.1e-6, 0.0)
 
         # a spike at the edge, a ripple that averages to zero, and currents of the clock's mode
         pulses.append([(rise + 0.1e-6, 0.0), (rise + 0.2e-6, -SPIKE), (rise + 0.3e-6, 0.0)])
@@ -308,6 +310,15 @@ def test_stale_warm_up_fails(project, monkeypatch, capsys):
     fake_ngspice(monkeypatch, 20, sensor=synthetic(20, warm=40, stop_clock=62))
     assert power.main([]) == 1
     assert "40 warm-up clocks" in capsys.readouterr().err
+
+
+def test_power_down_in_the_window_fails(project, monkeypatch, capsys):
+    sensor = synthetic(20)
+    late = (sensor["time"] > 0.4e-6 + 30.5 * PERIOD) & (sensor["time"] < 0.4e-6 + 31.5 * PERIOD)
+    sensor["pd"][late] = VDD
+    fake_ngspice(monkeypatch, 20, sensor=sensor)
+    assert power.main([]) == 1
+    assert "pd is high in clock 30" in capsys.readouterr().err
 
 
 def test_gates_that_miscount_fail(project, monkeypatch, capsys):

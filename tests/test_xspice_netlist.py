@@ -70,15 +70,15 @@ vd d 0 0
 vz z 0 0
 ain [ckc rst_n en d z z z z z z z z] [ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0] tolevel
 .model tolevel adc_bridge(in_low=0.7 in_high=0.9)
-xl ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0 pre_d run_d int_rst_d bs_d s7 s6 s5 s4 s3 s2 s1 s0
+xl ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0 pre_d run_d int_rst_d bs_d s7 s6 s5 s4 s3 s2 s1 s0 pd_d
 + o11 o10 o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 v bhatherm_ctrl_logic
-aout [pre_d run_d int_rst_d s0 s1] [pre run int_rst sel0 sel1] toanalog
+aout [pre_d run_d int_rst_d s0 s1 pd_d] [pre run int_rst sel0 sel1 pd] toanalog
 .model toanalog dac_bridge(out_low=0 out_high=1.8)
 .control
 set num_threads=1
 tran 1u 1.7m 0 1u
 set wr_singlescale
-wrdata {output} v(pre) v(run) v(int_rst) v(sel0) v(sel1)
+wrdata {output} v(pre) v(run) v(int_rst) v(sel0) v(sel1) v(pd)
 .endc
 .end
 """
@@ -97,10 +97,13 @@ def test_controller_gates_sequence(tmp_path):
     deck.write_text(DECK.format(netlist=netlist, output=tmp_path / "out.txt"))
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=300)
     data = np.loadtxt(tmp_path / "out.txt")
-    time, pre, run, int_rst, sel0, sel1 = data.T
+    time, pre, run, int_rst, sel0, sel1, pd = data.T
     # first ckc after reset starts the 20 warm clocks, conversion clock 0 is at the 21st
     assert edges(time, pre) == [(50, True), (1100, False), (1550, True), (1600, False)]
     assert edges(time, run) == [(1100, True), (1550, False), (1600, True)]
     assert edges(time, int_rst) == [(1100, False)]
+    # pd is set in reset and falls with the first warm clock
+    assert pd[0] > 0.9
+    assert edges(time, pd) == [(50, False)]
     # q moves after every pre-charge, p after every dVBE cycle (d held at 0 here)
     assert edges(time, sel1)[:2] == [(100, True), (150, False)]

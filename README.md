@@ -47,7 +47,7 @@ The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepte
 | sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 6.2 to 7.6 s | 1040 to 1109 | 3.3 to 3.5 |
 | power, whole sensor | 41 | 7.0 s | | |
 
-The figures were taken with eight runs at a time on eight cores. The same 30-clock run alone costs about 5.1 s a clock. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at, mostly because correct comparator decisions need forced 1 ns timepoints over each strobe, so the whole-sensor benches carry the minutes they need and CI takes about 40 minutes.
+The figures were taken with eight runs at a time on eight cores. The same deck run alone for 30 clocks costs about 4.9 s a clock. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at, mostly because correct comparator decisions need forced 1 ns timepoints over each strobe, so the whole-sensor benches carry the minutes they need and CI takes about 40 minutes.
 
 ## Use
 
