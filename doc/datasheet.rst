@@ -73,6 +73,16 @@ empties the integrator, so every conversion is incremental. In a pre-charge
 clock the front end runs as its bias loop with the hold switch closed, and
 the DAC and integrator are idle.
 
+While rst_n is asserted or en is low, the controller holds pd high. pd pulls
+vg to vdd through two pfets in series, turns the loop amplifier and the
+start-up off, and so turns off every branch fed from vg, the OTA's bias
+included. The ckc edge that starts the warm-up lowers pd and raises pre
+together, so every warm-up starts as at power-up. Without pd, vg would leak
+towards vss during a long idle time and the disabled sensor would draw tens
+of µA. While pd is low, the node between the two pull-up pfets is held at the
+follower's output, so the inner pfet, in its own n-well on that node, stands
+off nothing against vg.
+
 For bs = 0 the front end swaps its currents while phi2 is high. e_r steps down
 and e_l up by ΔVBE, and the 27 unit capacitors on each side move
 2·27·C_u·ΔVBE into the integrator. For bs = 1 the two VBE units on each side
@@ -113,6 +123,9 @@ The controller is clocked by ckc alone and holds the decision register.
    * - sel[7:0]
      - out
      - one-hot single unit of the DEM rotation
+   * - pd
+     - out
+     - power-down, high in reset and while en is low
    * - dout[11:0], valid
      - out
      - as the pins
@@ -254,6 +267,36 @@ Clock phases
      - at least 100 ns
      - 161 to 291 ns
 
+Layout
+------
+
+The drawn core fe holds every device whose gate or channel touches vg: the
+eight unit sources and their cascodes, the three further units on vg (the
+vcas reference and the two bias outputs), Q_L and Q_R, R_BIAS with its
+bypass, C_s, the hold switch and its middle-node switch, the inner
+power-down pfet and the follower's input pair. layout/fe.py draws it with
+the KLayout Python API, and `make layout` writes build/layout/fe.gds.
+
+.. image:: fe_layout.png
+   :width: 60 %
+
+The unit sources sit in eight rows of two, with unit i and unit 7 - i
+point-symmetric about the centre. The vcas reference and the bias outputs
+take the rows above and below the DEM units, and the outer rows are dummies
+tied to vdd. Each DEM unit has its two cascodes beside its drain, and the
+n_l and e_r buses join under the array. Q_L and Q_R are the kit's fixed
+pnp_05v5 cell, placed side by side by reference. R_BIAS is four xhigh_po
+strips in series with two dummy strips on each side. C_s (50 × 50 µm) has
+vg on its met4 top plate and vdd on its met3 bottom plate, which runs past
+the top plate so that the plate's fringe ends on vdd, and a met5 vdd plane
+covers C_s, the vg lines and the hold switch. The hold switch sits in its
+own p-well over deep n-well. No route or phase line crosses vg or C_s, and
+fe_amp and fe_route stay schematic, with estimated wire loads, beside the
+core.
+
+The picture leaves out met5 so that the devices under the shield show. It
+is drawn from the GDS by scripts/layout_png.py (`make image`).
+
 Departures from the original design
 -----------------------------------
 
@@ -281,6 +324,10 @@ Departures from the original design
    * - PMOS T-switches biased by a replica of VBE
      - T-switches with driven middle nodes, no replica
      - the vg follower and vcm serve the same purpose
+   * - passive bootstrap of the hold switch
+     - nfet in its own p-well over deep n-well, p-well on the follower
+     - vg sits 0.44 V above vss at ss_cold, too low for a pfet hold switch
+       gated from vss
    * - 5 kHz clock, 50 ms conversion
      - 20 kHz, 4096 clocks
      - conversion time

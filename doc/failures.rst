@@ -526,3 +526,31 @@ overdrive, so the offset over 20 seeds was never measured. A separate bench
 now bisects the plate difference over ±40 mV to 0.08 mV at the integrator's
 common mode, reading the latch outputs at the end of the strobe, and voids no
 seed. The worst of 20 seeds is 8.6 mV at ff_hot.
+
+Decisions lost at ss and 85 °C
+------------------------------
+
+In the sign-off's sensor run at the ss_cold corner's process and supply but
+85 °C, 6 decisions of the 128 cycles kept the previous value although the
+integrator output was 15 to 137 mV from zero (decision_errors,
+whole_sensor.py). The clock generator is slowest there. Its bench at that
+condition puts the strobe 134 ns after phi2e, so the capture window closed
+after the 250 ns over which the decks forced 1 ns timepoints. The StrongARM then
+regenerated under long steps, which damp it. The forced timepoints now run
+from 60 to 400 ns after each rising clk edge, and a 40-cycle run at that
+condition gives no wrong decision. The cost is about 650 more timepoints a
+clock but fewer iterations a point. The clock generator bench at ss and
+85 °C gives a gap of 860 ns against its 1000 ns limit, which no locked
+corner shows. Own rows now hold the wrong decisions of every whole-sensor
+run at 0.
+
+Planted fault that stops a bench
+--------------------------------
+
+The first planted circuit fault exchanged the loop amplifier's inputs. The
+bias loop then latches with vg at a rail, and the bias-loop bench finds no
+unity crossing and prints no phase margin. The sign-off counts a run that
+gives no value as an error rather than as the row failing, so the fault is
+not caught. It stays listed as a miss. A second fault, phi2e taken from the
+clock generator's first delay tap, moves a figure that the sign-off reads
+and fails clkgen_order.

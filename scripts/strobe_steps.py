@@ -29,7 +29,7 @@ def deck(first, last):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--first", type=int, default=60, help="first forced timepoint, ns after clk")
-    parser.add_argument("--last", type=int, default=250, help="last forced timepoint, ns after clk")
+    parser.add_argument("--last", type=int, default=400, help="last forced timepoint, ns after clk")
     parser.add_argument("--output", default="benches/strobe_steps.spice")
     options = parser.parse_args()
     if not 0 < options.first < options.last:

@@ -3,15 +3,15 @@
 bhatherm is an on-die temperature sensor IP for SKY130. It reads the die temperature over -15 to 85 °C from a 1.62 to 1.98 V supply that it shares with switching logic, and it needs a single offset trim at 25 °C. A dual-mode BJT front end, after the design in "A 210nW BJT-based Temperature Sensor with an Inaccuracy of ±0.15 °C (3σ) from −15 °C to 85 °C" (Someya et al., Symposium on VLSI Technology and Circuits, 2022), first runs as a PTAT bias loop and holds its gate voltage on a MIM capacitor, then becomes the BJT core that makes VBE and ΔVBE from the held currents. A first-order charge-balancing ΔΣ modulator converts the ratio μ = αΔVBE / (VBE + αΔVBE) into a ones-count over 4096 clocks of 20 kHz.
 
 ```
-            pre sel[7:0] bs
-   ctrl ───────────────────┐
-   (SV)  ◄── d ──────────┐ ▼
-     ▲      ┌─────────────────┐  e_l      ┌────────────┐  intp  ┌────────────┐
-     │      │ fe: 8 DEM units ├──────►dac─┤ integrator ├───────►│ comparator │
-  vdd│──────┤ Q_L Q_R R_BIAS  │  e_r      │ CDS, ota,  │  intn  │ StrongARM, │
-     │      │ C_s, S_h, amps  │──────►    │ C_int      │───────►│ SR latch   │
-     │      └───────┬─────────┘           └────────────┘        └────────────┘
-     │              └── ib1, ib2 ─► bias ─► vcm, ota bias             ▲
+            pre pd sel[7:0] bs
+   ctrl ─────────────────────┐
+   (SV)  ◄── d ──────────┐   ▼
+     ▲      ┌───────────────────┐  e_l      ┌────────────┐  intp  ┌────────────┐
+     │      │ frontend          ├──────►dac─┤ integrator ├───────►│ comparator │
+  vdd│──────┤  fe (drawn core)  │  e_r      │ CDS, ota,  │  intn  │ StrongARM, │
+     │      │  fe_amp, fe_route │──────►    │ C_int      │───────►│ SR latch   │
+     │      └───────┬───────────┘           └────────────┘        └────────────┘
+     │              └── ib1, ib2 ─► bias ─► vcm, ota bias               ▲
      └──── ckc ◄── clkgen ◄── clk 20 kHz  (phi1 phi2 phi1e phi2e strobe)
 ```
 
