@@ -92,8 +92,11 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - A drawn front end needs DRC, LVS and extraction, which a configuration
        of kind models does not run.
      - serious
-     - A configuration of kind analog comes with the layout.
-     - pending: layout_fe
+     - signoff/fe.toml, of kind analog, holds the drawn core fe with DRC in
+       the kit's KLayout deck and in Magic, LVS in netgen and
+       capacitance-only extraction.
+     - drc, lvs and pex of signoff/fe.toml, and the planted layout fault
+       rbias_via_missing, caught by lvs
    * - R11
      - valid pulsed only when dout changed, so a host could stall at a steady
        temperature.
@@ -130,10 +133,15 @@ and T1 to T5 from a review of the revised plan against the first circuit.
        configuration of kind analog. 5 fF of route coupling to vg would take
        the held current past 1 % with only the schematic row judged.
      - serious
-     - The configuration of kind analog that comes with the drawn front end
-       holds hold_droop and supply_shift at every corner and ripple_shift at
-       tt. The binding rows stay open until their extracted figures pass.
-     - pending: layout_fe (the front end is not drawn yet)
+     - signoff/fe.toml holds hold_droop and supply_shift at every corner
+       and ripple_shift at tt, and fe has its layout key in
+       signoff/bhatherm.toml, so every row on fe simulates the extracted
+       core.
+     - hold_droop and supply_shift in signoff/bhatherm.toml on the
+       extracted core at every corner. In signoff/fe.toml the sign-off
+       judges them on the schematic, because their benches also hold the
+       schematic leaves fe_amp and fe_route, so they stay open there with
+       a reason that starts with 'tool:'
    * - T1
      - The loop had 3.4 to 7.1 µs to absorb the comparator's kick before
        phi2e, against a closed-loop time constant of up to 3.4 µs, so 30 to
@@ -149,8 +157,12 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - In idle the hold switch stays open with the units conducting, vg
        leaks towards vss, and the disabled sensor draws tens of µA.
      - serious
-     - A controller output pd pulls vg to vdd while en is low or in reset.
-     - pending: power_down (not built yet)
+     - A controller output pd pulls vg to vdd while en is low or in reset,
+       and turns the loop amplifier and the start-up off.
+     - the own row idle_current at every corner (met at tt and ss_cold,
+       open at ff_hot, where leakage of minimum-length logic gives about
+       1 µA), and the startup bench, which restarts the loop through en
+       after 2 ms low
    * - T3
      - A capacitor-bootstrapped hold switch cannot close at start-up, and the
        hold switch of the first circuit is a plain nfet on the substrate.
