@@ -13,8 +13,10 @@ its gate voltage on a capacitor, then becomes the BJT core that makes VBE and
 ΔVBE from the held currents.
 
 Every figure below names the run that produced it and whether it comes from
-the schematic or the model. No block is drawn yet, so no figure comes from an
-extracted layout.
+the schematic, the extracted layout or the model. The front end's core is
+drawn, and every row that holds it simulates its extracted layout. The other
+blocks are schematics with estimated wire loads, and the model is not built
+yet.
 
 Pins
 ----
@@ -168,10 +170,11 @@ capacitor, so S_h closes from the first pre-charge after power-up.
 Characteristics
 ---------------
 
-All figures come from the sign-off run of this revision (``signoff run``, as CI
-runs it) on the schematic with estimated wire loads, worst case over the
-corners tt (1.8 V, 25 °C), ss_cold (1.62 V, -15 °C, res and cap high) and
-ff_hot (1.98 V, 85 °C, res and cap low).
+All figures come from the sign-off run of this revision (``signoff run
+signoff/bhatherm.toml``, as CI runs it), worst case over the corners tt
+(1.8 V, 25 °C), ss_cold (1.62 V, -15 °C, res and cap high) and ff_hot
+(1.98 V, 85 °C, res and cap low). The front end's core is the extracted
+layout (capacitance only), and the rest is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +185,7 @@ ff_hot (1.98 V, 85 °C, res and cap low).
      - Corner
    * - held current change over a 0.5 ms hold at 85 °C
      - 1 %
-     - 0.085 %
+     - 0.0073 %
      - ff_hot
    * - front-end shift over 1.62 to 1.98 V
      - 100 mK
@@ -190,15 +193,15 @@ ff_hot (1.98 V, 85 °C, res and cap low).
      - ff_hot
    * - DEM-averaged 1:7 ratio error, 20 mismatch seeds
      - 0.05 %
-     - 0.014 %
+     - 0.015 %
      - tt
    * - front-end shift under 50 mV of 1 MHz supply ripple
      - 100 mK
-     - 6.8 mK
+     - 8.9 mK
      - tt
-   * - integrator settling error, 23.5 µs after a DAC step
+   * - integrator settling error at phi2e, comparator kick included
      - 0.1 %
-     - 0.014 %
+     - 0.021 %
      - ss_cold
    * - integrator phase margin, differential and common mode
      - 60°, 45°
@@ -206,41 +209,59 @@ ff_hot (1.98 V, 85 °C, res and cap low).
      - ff_hot
    * - bias loop phase margin
      - 45°
-     - 80°
+     - 81°
      - tt
-   * - bias loop start-up after power-up
+   * - bias loop start-up, from power-up and after en
      - 1000 µs
-     - 171 µs
+     - 57 µs
      - ss_cold
+   * - ones-count error of the whole sensor, 256 clocks
+     - 2 counts
+     - 0.11 counts
+     - tt
+   * - ones-count error of the whole sensor, 128 cycles at -15, 25, 85 °C
+     - 2 counts
+     - 0.18 counts
+     - ss_cold, 25 °C
+   * - total power at 1.8 V, 25 °C
+     - 4 µW
+     - 1.93 µW
+     - tt
+   * - comparator offset, 20 mismatch seeds
+     - 20 mV
+     - 7.6 mV
+     - tt
+   * - supply current with en low, clock running
+     - 200 nA
+     - 1053 nA (not met)
+     - ff_hot
 
-The ones-count of the whole sensor, its total power, the accuracy after trim
-and the resolution are not yet measured (see the list of open items).
+The idle current is 47 nA at tt and 37 nA at ss_cold. At ff_hot it is
+leakage of minimum-length logic at 85 °C, most of it in the controller's
+output cells. The hold switch leaves a pedestal of -0.19 to -0.26 mV on vg
+when it opens, so the held current sits about 0.2 % above its value in the
+pre-charge. The accuracy after trim and the resolution come from the model,
+which is not built yet.
 
 Block currents
 --------------
 
-The total power has not yet been simulated as a whole. These currents at 1.8 V
-and tt were read from operating points of the block benches and are not
-printed by any sign-off bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Current
-     - Source
-   * - front end in core mode, with vcas, follower and bias outputs
-     - 0.64 µA, and about 34 nA averaged over the pre-charges
-     - front-end benches
-   * - OTA with CMFB, bias branches
-     - 225 nA, 50 nA
-     - ota_loop bench
-   * - clock generator with its 1.24 pF of switch loads
-     - 222 nA
-     - clkgen bench
+The power bench runs the whole sensor for 20 clocks with one pre-charge at
+tt and 1.8 V. The analog part draws 1051 nA (1.89 µW) averaged over those
+clocks, and the controller, as the kit's standard-cell transistors over the
+same clocks, draws 23 nA (0.042 µW). Of the analog current the clock
+generator takes about 40 nA with its switch loads, the OTA with CMFB about
+225 nA and its bias branches about 50 nA (operating points of the clkgen and
+ota_loop benches).
 
 Clock phases
 ------------
+
+Every clock opens C_int (phi2e falls) at the rising clk edge, then fires the
+comparator, then undoes the swap (phi2 falls), then clocks the controller
+(ckc rises) and then starts phi1. The clkgen bench runs 200 clocks at each
+corner with the whole sensor's loads, finds no missing or extra edge and no
+clock out of order, and gives these spacings.
 
 .. list-table::
    :header-rows: 1
@@ -248,24 +269,40 @@ Clock phases
    * - Interval
      - Sign-off limit
      - Range over corners
-   * - strobe pulse over to phi2e falling (kick recovery)
-     - at least 3000 ns
-     - 3371 to 7090 ns
+   * - phi2e falling to strobe rising
+     - at least 50 ns
+     - 72 to 106 ns
+   * - strobe falling to phi2 falling
+     - at least 50 ns
+     - 72 to 122 ns
    * - phi2e falling to phi2 falling
      - at least 50 ns
-     - 140 to 253 ns
+     - 223 to 349 ns
+   * - strobe falling to ckc rising
+     - at least 50 ns
+     - 140 to 241 ns
    * - phi2 falling to ckc rising
      - at least 50 ns
-     - 94 to 157 ns
+     - 68 to 119 ns
    * - ckc rising to phi1 rising
      - at least 100 ns
-     - 157 to 240 ns
-   * - phi2 rising to phi2e falling (integration window)
-     - at least 23500 ns
-     - 23637 to 24478 ns
+     - 137 to 222 ns
+   * - phi2e falling to phi1 rising (gap)
+     - 300 to 1000 ns
+     - 428 to 695 ns
+   * - phi1e falling to phi1 falling
+     - at least 50 ns
+     - 70 to 294 ns
    * - phi1 falling to phi2 rising
      - at least 100 ns
-     - 161 to 291 ns
+     - 135 to 561 ns
+   * - phi2 rising to phi2e falling (integration window)
+     - at least 23500 ns
+     - 24119 to 24784 ns
+
+The clock generator is slowest at ss and 85 °C, a condition that no locked
+corner holds but the sensor bench's 85 °C run at ss_cold does. Its bench
+gives a gap of 860 ns there, and the strobe rises 134 ns after phi2e.
 
 Layout
 ------

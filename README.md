@@ -17,25 +17,27 @@ bhatherm is an on-die temperature sensor IP for SKY130. It reads the die tempera
 
 ## Results
 
-Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone, 39 minutes of wall time on 8 cores), all on the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
+Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone, 60 minutes of wall time on 8 cores). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| held bias current change, 0.5 ms hold at 85 °C | ≤ 1 % | 0.087 % | ff_hot | met (schematic) |
-| front-end shift over 1.62 to 1.98 V | ≤ 100 mK | 21 mK | ff_hot | met (schematic) |
-| DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.014 % | tt, seed 6 | met (schematic) |
-| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 5.3 mK | tt | met (schematic) |
-| integrator settling error, comparator kick residue included | ≤ 0.1 % | 0.020 % | ss_cold | met (schematic) |
+| held bias current change, 0.5 ms hold at 85 °C | ≤ 1 % | 0.0073 % | ff_hot | met (extracted fe) |
+| front-end shift over 1.62 to 1.98 V | ≤ 100 mK | 21 mK | ff_hot | met (extracted fe) |
+| DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.015 % | tt, seed 19 | met (extracted fe) |
+| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 8.9 mK | tt | met (extracted fe) |
+| integrator settling error, comparator kick residue included | ≤ 0.1 % | 0.021 % | ss_cold | met (schematic, extracted fe) |
 | integrator phase margin, differential / common mode | ≥ 60° / ≥ 45° | 98° / 81° | ff_hot | met (schematic) |
-| bias loop phase margin | ≥ 45° | 80° | tt | met (schematic) |
-| bias loop start-up | ≤ 1000 µs | 173 µs | ss_cold | met (schematic) |
-| whole sensor, ones-count error, 256 clocks at tt | ≤ 2 counts | 0.10 counts | tt | met (schematic) |
-| whole sensor, ones-count error, 128 cycles at -15, 25 and 85 °C | ≤ 2 counts | 0.18 counts | ss_cold, 25 °C | met (schematic) |
-| total power at 1.8 V, 25 °C (analog 1.89 µW, controller on the kit's cells 0.043 µW) | ≤ 4 µW | 1.93 µW | tt | met (schematic) |
+| bias loop phase margin | ≥ 45° | 81° | tt | met (extracted fe) |
+| bias loop start-up, through the controller's reset and after en | ≤ 1000 µs | 57 µs | ss_cold | met (extracted fe) |
+| whole sensor, ones-count error, 256 clocks at tt | ≤ 2 counts | 0.11 counts | tt | met (extracted fe) |
+| whole sensor, ones-count error, 128 cycles at -15, 25 and 85 °C | ≤ 2 counts | 0.18 counts | ss_cold, 25 °C | met (extracted fe) |
+| total power at 1.8 V, 25 °C (analog 1.89 µW, controller on the kit's cells 0.042 µW) | ≤ 4 µW | 1.93 µW | tt | met (extracted fe) |
 | error after trim, resolution, model agreement | | not measured | | open, model not built |
 | controller bench, reset test, flow | | not measured | | open |
 
-The project's own rows on the event order in the gap (clock generator spacings, no missing or extra edge over 200 clocks, comparator decisions and latch, and no clock of a whole-sensor run in which bs or swap moved outside the gap order) are met at every corner in the same run. Every open item is listed with its reason in signoff/pending, which CI prints.
+The front end's own configuration, signoff/fe.toml, finds no DRC error in the kit's KLayout deck or in Magic and an LVS match of its 40 devices, extracts 753 fF of wiring, and catches its planted layout fault with LVS. It judges hold_droop and supply_shift on the schematic, because their benches also hold the schematic leaves fe_amp and fe_route, so those two stay open there with a reason that starts with 'tool:'.
+
+The project's own rows are met at every corner in the same run with three exceptions. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the gap order of bs and swap in every whole-sensor run, and the wrong decisions of those runs. The exceptions are the idle current at ff_hot (1053 nA against 200 nA, leakage of minimum-length logic at 85 °C), two wrong decisions in the ff_hot run at 85 °C (both with the OTA output 5.2 and 5.5 mV from zero), and one planted circuit fault that makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held.
 
 ### Whole-sensor runs
 
@@ -43,15 +45,15 @@ The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepte
 
 | run | clocks | CPU a clock | timepoints a clock | iterations a point |
 |---|---|---|---|---|
-| convert, tt | 277 | 7.1 s | 1091 | 3.4 |
-| sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 6.2 to 7.6 s | 1040 to 1109 | 3.3 to 3.5 |
-| power, whole sensor | 41 | 7.0 s | | |
+| convert, tt | 277 | 10.2 s | 1936 | 2.8 |
+| sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 9.4 to 10.4 s | 1921 to 1969 | 2.8 to 2.9 |
+| power, whole sensor | 41 | 9.3 s | | |
 
-The figures were taken with eight runs at a time on eight cores. The same deck run alone for 30 clocks costs about 4.9 s a clock. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at, mostly because correct comparator decisions need forced 1 ns timepoints over each strobe, so the whole-sensor benches carry the minutes they need and CI takes about 40 minutes.
+The figures were taken with eight runs at a time on eight cores. A 30-clock convert run with a lighter load cost 6.9 s a clock, before the forced timepoints were extended to 400 ns. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at. The main cost is the forced 1 ns timepoints from 60 to 400 ns after each clock edge, which correct comparator decisions need at every corner and temperature, so the whole-sensor benches carry the minutes they need and CI takes about an hour.
 
 ## Use
 
-The whole sensor converting at the typical corner, on transistors, with the controller synthesised into XSPICE gates (about 35 minutes on one core):
+The whole sensor converting at the typical corner, on transistors, with the controller synthesised into XSPICE gates (about 45 minutes on one core):
 
     make convert
 
@@ -61,7 +63,7 @@ The tests, as CI runs them (build from source, unit tests, then `signoff run` on
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the chip machine image, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Yosys and the sky130A kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met, `signoff run` ends in `SIGNOFF OPEN` and the open items are listed, with their reasons, in signoff/pending. The measurement scripts and their tests use numpy and pytest.
+The project needs `signoff`, the sign-off command installed on the chip machine image, together with ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, Yosys, Magic, Netgen, the KLayout Python module (`$PYTHON_EXE`) and the sky130A kit under `$PDK_ROOT`. `make layout` draws the front end's core into build/layout/fe.gds, and `make image` redraws doc/fe_layout.png from it. Only a run whose last line is `SIGNOFF PASS` is signed off. Until every row is met, `signoff run` ends in `SIGNOFF OPEN` and the open items are listed, with their reasons, in signoff/pending. The measurement scripts and their tests use numpy and pytest.
 
 ## Files
 
@@ -71,6 +73,7 @@ The project needs `signoff`, the sign-off command installed on the chip machine 
 | rtl | the controller in SystemVerilog and its wrapper for d_cosim |
 | benches | ngspice testbenches, one for each row, the whole-sensor testbench and the measurement scripts |
 | signoff | the sign-off configuration, the locked limits and the list of open items |
-| doc | datasheet, design review, design failures |
+| doc | datasheet, design review, design failures, crossed corners, layout picture |
+| layout | the KLayout script that draws the front end's core |
 | tests | unit tests of the measurement and netlist scripts, their cases, planted faults |
 | tb, mk, scripts | controller testbenches, make rules for the controller, synthesis scripts |
