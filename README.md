@@ -17,7 +17,7 @@ bhatherm is an on-die temperature sensor IP for SKY130. It reads the die tempera
 
 ## Results
 
-Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone, 60 minutes of wall time on 8 cores). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
+Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone, 60 to 65 minutes of wall time on 8 cores). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
