@@ -9,6 +9,7 @@ bhatherm whole sensor, warm-up and 256 conversion clocks
 .control
 set num_threads=1
 save v(clk) v(x1.phi1) v(x1.phi2) v(x1.phi2e) v(x1.ckc) v(x1.xfe.swap) v(bs)
++ v(x1.strobe) v(x1.intp) v(x1.intn)
 + v(x1.run) v(x1.int_rst) v(x1.e_l) v(x1.e_r) v(x1.outp) v(x1.outn)
 tran 0.5u 13.87m 0 1u
 rusage all
@@ -16,7 +17,7 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* every timepoint for the gap order
+* every timepoint for the gap order and the comparator's input at the strobe
 let clk = v(clk)
 let phi1 = v(x1.phi1)
 let phi2 = v(x1.phi2)
@@ -24,7 +25,9 @@ let phi2e = v(x1.phi2e)
 let ckc = v(x1.ckc)
 let swap = v(x1.xfe.swap)
 let bs = v(bs)
-wrdata convert_edges.txt clk phi1 phi2 phi2e ckc swap bs
+let strobe = v(x1.strobe)
+let plates = v(x1.intp) - v(x1.intn)
+wrdata convert_edges.txt clk phi1 phi2 phi2e ckc swap bs strobe plates
 
 * a 0.5 us grid for the packets
 linearize v(clk) v(x1.run) v(x1.int_rst) v(bs) v(x1.e_l) v(x1.e_r) v(x1.outp) v(x1.outn)

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from waveforms import crossings, read_table
+from waveforms import crossings, read_table, report
 
 NGSPICE = "ngspice"
 PERIOD = 50e-6
@@ -425,14 +425,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.clocks < 1:
         parser.error("--clocks must be at least 1")
-    try:
-        figures = bench(options.clocks)
-    except PowerError as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("power", lambda: bench(options.clocks), PowerError)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
-"""Reading ngspice wrdata tables and finding level crossings, for the bench scripts."""
+"""Reading ngspice wrdata tables, finding level crossings and printing figures, for the bench scripts."""
+
+import re
+import sys
 
 import numpy as np
 
@@ -39,3 +42,29 @@ def crossings(time, signal, level, rising):
     index = index[above[index + 1] == rising]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def log_values(text, labels, failure):
+    """The number on the one line 'label = number' of a log, for each label."""
+    found = {}
+    for label in labels:
+        match = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(match) != 1:
+            raise failure(f"the log holds {len(match)} lines '{label} = ...', not one")
+        try:
+            found[label] = float(match[0])
+        except ValueError:
+            raise failure(f"the log line '{label} = {match[0]}' is not a number") from None
+    return found
+
+
+def report(script, measure, failure):
+    """Prints the figures that measure() returns as 'name = value', or the failure and 1."""
+    try:
+        figures = measure()
+    except failure as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

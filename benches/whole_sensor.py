@@ -4,24 +4,25 @@ wrong decisions, gap-order errors of bs and swap, and the simulator's cost a clo
 
 The deck writes, in $SIGNOFF_DIR, BENCH.txt (time clk run int_rst bs e_l e_r
 outp outn, linearised) and BENCH_edges.txt (time clk phi1 phi2 phi2e ckc swap
-bs at every accepted timepoint), both by wrdata with wr_singlescale and
+bs strobe plates at every accepted timepoint, plates being intp - intn), both by wrdata with wr_singlescale and
 wr_vecnames, and calls rusage after its transient, which lands in run.log.
 """
 
 import argparse
 import os
-import re
 import sys
 
 import numpy as np
 
-from waveforms import crossings, read_table as read_any
+from waveforms import crossings, log_values, read_table as read_any, report
 
 ALPHA = 27 / 2
 COLUMNS = ("time", "clk", "run", "int_rst", "bs", "e_l", "e_r", "outp", "outn")
-EDGE_COLUMNS = ("time", "clk", "phi1", "phi2", "phi2e", "ckc", "swap", "bs")
+EDGE_COLUMNS = ("time", "clk", "phi1", "phi2", "phi2e", "ckc", "swap", "bs", "strobe", "plates")
 SETTLED = 1e-6
 DECIDED = 5e-3
+STROBE_START = 0.2
+STROBE_EARLY = 1e-6
 SWAP_LAG = 200e-9
 SWAP_LEAD = 5e-9
 CKC_STARTED = 0.1
@@ -64,6 +65,7 @@ def cycles(waves):
         middle_phi2 = 0.5 * (fall + end)
         records.append({
             "start": start,
+            "fall": fall,
             "run": sample("run", middle_phi2) > level,
             "int_rst": sample("int_rst", middle_phi2) > level,
             "bs": sample("bs", middle_phi2) > level,
@@ -113,12 +115,34 @@ def count_error(runs, alpha=ALPHA):
     }
 
 
-def decision_errors(records):
-    """Modulator cycles whose bs disagrees with the sign of the integrator output that
-    ended the cycle before, where that output was at least DECIDED away from zero."""
-    return sum(1 for before, after in zip(records[:-1], records[1:])
-               if before["run"] and after["run"] and abs(before["vo"]) >= DECIDED
-               and (before["vo"] > 0) != after["bs"])
+def strobe_inputs(edges):
+    """Times at which the strobe starts to rise, and the plate difference the latch sees then."""
+    time, strobe = edges["time"], edges["strobe"]
+    level = 0.5 * edges["clk"].max()
+    starts = crossings(time, strobe, STROBE_START * 2 * level, True)
+    return starts, np.interp(starts, time, edges["plates"])
+
+
+def decision_errors(records, strobes, plates):
+    """Modulator cycles whose bs disagrees with the sign of the C_int plates at the strobe
+    that decided it, where the plates were at least DECIDED apart.
+
+    The strobe that decides the bs of a clock fires in that clock's gap, after its clk
+    rises and before clk falls, and exactly one must be found there. The linearised
+    table places clk's rising edge up to one grid step late, so the window opens
+    STROBE_EARLY ahead of it.
+    """
+    errors = 0
+    for before, after in zip(records[:-1], records[1:]):
+        if not (before["run"] and after["run"]):
+            continue
+        opens = after["start"] - STROBE_EARLY
+        inside = np.nonzero((strobes >= opens) & (strobes < after["fall"]))[0]
+        if len(inside) != 1:
+            raise WaveformError(f"clock from {after['start']:.6g} s has {len(inside)} strobes")
+        seen = plates[inside[0]]
+        errors += abs(seen) >= DECIDED and (seen > 0) != after["bs"]
+    return errors
 
 
 def gap_order_errors(edges):
@@ -173,15 +197,8 @@ def clock_count(waves):
 
 def run_cost(log_text, clocks):
     """CPU seconds, accepted timepoints and Newton iterations a clock, from ngspice's rusage."""
-    found = {}
-    for key, label in COST_LINES.items():
-        match = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", log_text, re.MULTILINE)
-        if len(match) != 1:
-            raise WaveformError(f"run.log holds {len(match)} lines '{label} = ...', not one")
-        try:
-            found[key] = float(match[0])
-        except ValueError:
-            raise WaveformError(f"run.log line '{label}' is not a number") from None
+    values = log_values(log_text, COST_LINES.values(), WaveformError)
+    found = {key: values[label] for key, label in COST_LINES.items()}
     if clocks <= 0 or found["timepoints"] <= 0:
         raise WaveformError("no clocks or no timepoints to divide by")
     return {
@@ -191,31 +208,30 @@ def run_cost(log_text, clocks):
     }
 
 
+def figures_of_run(options):
+    base = os.path.join(options.folder, options.bench)
+    waves = read_waveforms(base + ".txt")
+    records = cycles(waves)
+    figures = count_error(conversion(records, options.cycles))
+    edges = read_table(base + "_edges.txt", EDGE_COLUMNS)
+    figures["decision_errors"] = decision_errors(records, *strobe_inputs(edges))
+    figures["gap_order_errors"] = gap_order_errors(edges)
+    try:
+        with open(os.path.join(options.folder, "run.log")) as stream:
+            log_text = stream.read()
+    except OSError as error:
+        raise WaveformError(f"cannot read run.log: {error}") from None
+    figures.update(run_cost(log_text, clock_count(waves)))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", help="bench name; reads BENCH.txt, BENCH_edges.txt and run.log")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--cycles", type=int, help="modulator cycles to count after the reset")
     options = parser.parse_args(argv)
-    base = os.path.join(options.folder, options.bench)
-    try:
-        waves = read_waveforms(base + ".txt")
-        records = cycles(waves)
-        figures = count_error(conversion(records, options.cycles))
-        figures["decision_errors"] = decision_errors(records)
-        figures["gap_order_errors"] = gap_order_errors(read_table(base + "_edges.txt", EDGE_COLUMNS))
-        try:
-            with open(os.path.join(options.folder, "run.log")) as stream:
-                log_text = stream.read()
-        except OSError as error:
-            raise WaveformError(f"cannot read run.log: {error}") from None
-        figures.update(run_cost(log_text, clock_count(waves)))
-    except WaveformError as error:
-        print(f"whole_sensor: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("whole_sensor", lambda: figures_of_run(options), WaveformError)
 
 
 if __name__ == "__main__":

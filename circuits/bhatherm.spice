@@ -4,7 +4,7 @@
 .subckt bhatherm_driver a y vdd vss
 * controller output cell, the output stage of a sky130_fd_sc_hd buf_2
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.16 pd=3.16
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.16 pd=3.16
 .ends
 
 .subckt bhatherm vdd vss clk rst_n en trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0

@@ -28,17 +28,16 @@ xvbd vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.
 xcvb vb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cw_vcas vcas vss 20f
 
-* loop amplifier tail, on in pre-charge only, minimum switches
-xaenn vba pre_d vb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xaenp vba pre_db vb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xaoff vba pre_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* parks the output mirror off, since its mim would hold it on into the hold
+* loop amplifier tail, on in pre-charge only. the switch sits in the drain, so the
+* tail's large gate stays on vb and no charge is shared with the vb line at turn-on
+xaen at pre_db atd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* parks the output mirror off, since its gate charge would hold it on into the hold
 xaoffm apm pre_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * grounds the pair's source and well while off, since a floating well drifts
 * and its gate charge would leak into the emitters
 xaoffs at pre_db vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * 10x the vb diode, 200 nA for a 13 to 21 kHz loop crossing
-xatail at vba vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xatail atd vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * 60 um2 lvt pair, inputs at 0.5 to 0.75 V, well on its source for supply ripple
 xainl ad1 n_l at at sky130_fd_pr__pfet_01v8_lvt w=10 l=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xainr ad2 e_r at at sky130_fd_pr__pfet_01v8_lvt w=10 l=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
@@ -49,8 +48,6 @@ xasink va ad1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.
 xamir apm ad2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xapd apm apm vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xasrc va apm vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 0.2 pF holds the output mirror's vsg against supply steps
-xcapm apm vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * start-up, 135 nA pull-up on in pre-charge only
 xsupu1 su1 pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -104,33 +104,33 @@ Results
      - ff_rc_high
    * - hold_droop
      - ≤ 1 %
-     - 0.010
-     - 0.0051
-     - 0.0055
-     - 0.0079
+     - 0.0038
+     - 0.0054
+     - 0.0054
+     - 0.0041
    * - supply_shift
      - ≤ 100 mK
      - 15.5
-     - 21.4
+     - 20.5
      - 15.2
-     - 19.1
+     - 18.9
    * - bias_loop_stability
      - ≥ 45 deg
-     - 81.3
-     - 81.6
-     - 81.6
-     - 80.5
+     - 85.2
+     - 85.3
+     - 85.2
+     - 84.7
    * - bias_startup
      - ≤ 1000 µs
-     - 46.5
-     - 67.8
-     - 41.6
-     - 40.0
+     - 52.1
+     - 67.3
+     - 45.7
+     - 44.0
    * - integrator_settling
      - ≤ 0.1 %
-     - 0.037
-     - 0.013
-     - 0.0037
+     - 0.033
+     - 0.011
+     - 0.0040
      - 0.012
    * - ota_stability
      - ≥ 60 deg
@@ -271,17 +271,17 @@ Some figures have no row but show how close a crossing comes to a plan value.
      - 58 ns
      - 4.5 ns
    * - held current after the pre-charge of conversion clock 10 (startup.precharge_shift_pct)
-     - no row
-     - 2.8 %
-     - 0.08 %
-     - 0.66 %
-     - 0.23 %
+     - ≤ 0.5 % (own row precharge_settling)
+     - 0.16 %
+     - 0.0001 %
+     - 0.060 %
+     - 0.020 %
 
 Findings
 --------
 
-Every row holds at every crossing, so no block was changed and no crossing
-was added to the configuration.
+Every row holds at every crossing. No block was changed for a crossing, and
+no crossing was added to the configuration.
 
 The smallest margins are in the clock generator at ff_rc_high, where phi1e
 leads phi1 by 82 ns against 50 ns and phi1 and phi2 are 156 ns apart against
@@ -294,6 +294,13 @@ The bias loop's DC gain is 54.7 to 57.9 dB at the crossings, against 55.5 to
 over the supply range (ff_hot_lv), the same as at the locked corners. Design
 failures, section Loop amplifier too weak, gives the reason it is accepted.
 
-The current held after the pre-charge of conversion clock 10 differs from the
-end of the warm-up by 2.8 % at ss_cold_hv. It is 3.4 % at ss_cold itself, so
-the crossing does not cause it. No row judges this figure.
+The loop amplifier's turn-on and the logic's pfets changed after the first
+runs at the crossings (Design failures, sections Held current after a
+pre-charge in a conversion and Idle current at ff_hot). hold, supply,
+bias_loop, startup and settle were run again at every crossing on the changed
+circuits, and the table gives those runs. ota_loop, comparator,
+comparator_offset and clkgen keep the figures of the first runs, because
+neither their circuits nor their bench loads changed. In the first runs the
+current held after the pre-charge of conversion clock 10 differed from the
+end of the warm-up by 2.8 % at ss_cold_hv and by 3.4 % at ss_cold. It is now
+0.16 % at ss_cold_hv.

@@ -159,10 +159,9 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - serious
      - A controller output pd pulls vg to vdd while en is low or in reset,
        and turns the loop amplifier and the start-up off.
-     - the own row idle_current at every corner (met at tt and ss_cold,
-       open at ff_hot, where leakage of minimum-length logic gives about
-       1 µA), and the startup bench, which restarts the loop through en
-       after 2 ms low
+     - the own row idle_current at every corner, with the controller's
+       gates on the kit's transistors, and the startup bench, which
+       restarts the loop through en after 2 ms low
    * - T3
      - A capacitor-bootstrapped hold switch cannot close at start-up, and the
        hold switch of the first circuit is a plain nfet on the substrate.

@@ -442,27 +442,44 @@ only about 0.45 V above vss there and a gate at vss leaves no overdrive.
 Idle current at ff_hot
 ----------------------
 
-With pd holding vg at vdd, the idle bench reads 47 nA at tt and 37 nA at
-ss_cold, but 1053 nA at ff_hot against the 200 nA of its row. Nothing that pd
-should turn off still conducts: the rest is leakage of minimum-length devices
-at 85 °C. Of it, the thirteen controller output cells give 649 nA, the front
-end 187 nA, the integrator 113 nA, the clock generator 63 nA and the DAC
-56 nA. The controller's other cells run as XSPICE gates and draw nothing in
-this bench, although the kit's ff_100C_1v95 Liberty gives them about 0.8 µA
-more. The row stays open. It needs long-channel or high-threshold output
-cells and logic, or a supply switch for the logic, while the sensor is idle.
+With pd holding vg at vdd, the idle bench read 47 nA at tt and 37 nA at
+ss_cold, but 1053 nA at ff_hot against the 200 nA of its row. Nothing that
+pd should turn off still conducted. The rest was leakage at 85 °C: the
+thirteen controller output cells gave 649 nA, the front end 187 nA, the
+integrator 113 nA, the clock generator 63 nA and the DAC 56 nA. In an
+operating point at ff and 85 °C, a single off device 1 µm wide leaks 80 nA
+as a pfet_01v8 of L = 0.15 µm, 0.4 nA as a pfet_01v8_hvt of the same length,
+4 pA as a pfet_01v8 of L = 0.35 µm, and 65 pA as an nfet_01v8 of L = 0.15
+µm. The hand-written logic of the route drivers, the integrator's switch
+decoder, the DAC and the output cells used the standard-threshold pfet,
+while the kit's own standard cells, the clock generator and the comparator
+use pfet_01v8_hvt. Every minimum-length logic pfet is now pfet_01v8_hvt. The
+whole-sensor deck also ran the controller as XSPICE gates, which draw no
+current, so the idle bench now runs a second deck with the controller's
+gates on the kit's transistors, held in reset with en low, and adds their
+supply current. `signoff sim` of the idle bench gives 44 nA at tt, 39 nA at
+ss_cold and 95 nA at ff_hot, of which the controller draws 3.2, 2.3 and 29.5
+nA (schematic of every block but fe, extracted fe).
 
 Held current after a pre-charge in a conversion
 -----------------------------------------------
 
-At the end of each pre-charge clock inside a conversion, the held current
-sits 0.2 % (tt) and 3.4 % (ss_cold) above its warm-up value, as the startup
-bench's precharge_shift_pct shows. The loop amplifier's output mirror (apm)
-is parked at vdd while the amplifier is off and held there by its 0.2 pF
-capacitor. When the amplifier turns on, the output sink acts first and pulls
-vg 34 mV low at ss_cold through the closed hold switch, and the loop has not
-recovered when the clock ends. This is open. No row holds it yet, and it
-reaches the reading as a VBE error of about 0.7 mV at ss_cold.
+At the end of each pre-charge clock inside a conversion, the held current sat
+0.2 % (tt) and 3.4 % (ss_cold) above its warm-up value, as the startup
+bench's precharge_shift_pct showed. A run at ss_cold that saved the loop
+amplifier's nodes showed two causes. The tail's enable switch moved the gate
+of the 40 µm tail pfet from vdd to the vb line, so the shared charge lifted vb
+by about 0.5 V, and only the 20 nA of the vb branch pulled it back, which took
+about 20 µs. After that, the output sink acted about 10 µs ahead of the
+source, because the parked output mirror (apm) had to fall from vdd with its
+0.2 pF capacitor, and vg fell 19 mV through the closed hold switch. The loop
+had not recovered when the clock ended. The tail's gate now stays on vb and
+its switch sits in the drain, and the apm capacitor is gone, since the
+diode-connected mirror already follows vdd. The startup bench gives 0.010 %
+at tt, 0.21 % at ss_cold and 0.0005 % at ff_hot (schematic of fe_amp and
+fe_route, extracted core), the bias loop's phase margin rose from 81 to
+85 degrees, and the own row precharge_settling holds the shift to 0.5 % at
+every corner.
 
 Start-up figure read the clock edges
 ------------------------------------
@@ -543,6 +560,22 @@ clock but fewer iterations a point. The clock generator bench at ss and
 85 °C gives a gap of 860 ns against its 1000 ns limit, which no locked
 corner shows. Own rows now hold the wrong decisions of every whole-sensor
 run at 0.
+
+Decision count read the OTA output
+----------------------------------
+
+The wrong-decision count first compared each bs with the sign of the OTA
+output 1 µs before the clock ended, for outputs at least 5 mV from zero. The
+sign-off's sensor run at ff_hot and 85 °C then counted 2 wrong decisions, in
+cycles whose output was -5.55 and -5.23 mV. The comparator reads the floating
+lower plates of C_int after phi2e, not the output. The decks now also save
+the strobe and the plate difference at every timepoint, and the count reads
+the plates as the strobe starts to rise (20 % of the supply). In the same run
+the plates sat 5.0 to 5.2 mV above the output in every cycle printed, with
+either sign of the output, and those two cycles had -0.58 and -0.26 mV on the
+plates. The cause of that shift was not traced. Decisions on less than
+5 mV at the plates are not judged, which is 14 times the comparator's offset
+without mismatch (0.35 mV). The recount of that run gives no wrong decision.
 
 Planted fault that stops a bench
 --------------------------------

@@ -184,6 +184,7 @@ def gap_record(clocks=12, early_bs=(), late_swap=(), stop_after=None):
             events["phi2"] += [start + 400e-9, half + 210e-9]
             events["phi1"] += [start + 700e-9, half + 50e-9]
         events["ckc"] += [start + 500e-9, half + 60e-9]
+        events["strobe"] += [start + 150e-9, start + 250e-9]
         bs = not bs
         events["bs"].append(start + (300e-9 if clock in early_bs else 520e-9))
         if not bs and running:
@@ -195,30 +196,68 @@ def gap_record(clocks=12, early_bs=(), late_swap=(), stop_after=None):
     time = time[(time >= 0) & (time < clocks * PERIOD)]
     waves = {"time": time}
     for name, times in events.items():
+        if name == "plates":
+            continue
         starts_high = name in ("phi2", "phi2e")
         waves[name] = ramp(time, times, high=0 if starts_high else VDD, low=VDD if starts_high else 0)
+    waves["plates"] = np.zeros_like(time)
     return waves
+
+
+def strobes_of(records, late=()):
+    """One strobe 200 ns into each clock, reading the output that ended the clock before."""
+    times = np.array([r["start"] + (30e-6 if k in late else 200e-9) for k, r in enumerate(records)])
+    plates = np.array([0.0] + [r["vo"] for r in records[:-1]])
+    return times, plates
 
 
 def test_ideal_modulator_decides_right(tmp_path):
     write(tmp_path / "convert.txt", modulator())
     records = whole_sensor.cycles(whole_sensor.read_waveforms(tmp_path / "convert.txt"))
-    assert whole_sensor.decision_errors(records) == 0
+    assert whole_sensor.decision_errors(records, *strobes_of(records)) == 0
 
 
 def test_inverted_decisions_are_counted(tmp_path):
     write(tmp_path / "convert.txt", modulator(invert=True))
     records = whole_sensor.cycles(whole_sensor.read_waveforms(tmp_path / "convert.txt"))
     runs = [r for r in records if r["run"]]
-    assert whole_sensor.decision_errors(records) > 0.8 * len(runs)
+    assert whole_sensor.decision_errors(records, *strobes_of(records)) > 0.8 * len(runs)
+
+
+def flipped_records():
+    return [{"start": k * PERIOD, "fall": (k + 0.5) * PERIOD, "run": True, "vo": vo, "bs": bs}
+            for k, (vo, bs) in enumerate([(0.10, False), (-0.02, True), (0.07, False),
+                                          (0.05, False), (-0.003, True)])]
 
 
 def test_one_flipped_decision_counts_once():
-    records = [{"run": True, "vo": vo, "bs": bs} for vo, bs in
-               [(0.10, False), (-0.02, True), (0.07, False), (0.05, False), (-0.003, True)]]
-    assert whole_sensor.decision_errors(records) == 1
+    records = flipped_records()
+    assert whole_sensor.decision_errors(records, *strobes_of(records)) == 1
     records[3]["bs"] = True
-    assert whole_sensor.decision_errors(records) == 0
+    assert whole_sensor.decision_errors(records, *strobes_of(records)) == 0
+
+
+def test_small_plate_difference_is_not_judged():
+    records = flipped_records()
+    times, plates = strobes_of(records)
+    plates[3] = 0.004
+    assert whole_sensor.decision_errors(records, times, plates) == 0
+
+
+def test_missing_strobe_fails():
+    records = flipped_records()
+    with pytest.raises(whole_sensor.WaveformError):
+        whole_sensor.decision_errors(records, *strobes_of(records, late=(2,)))
+
+
+def test_plates_read_before_the_kick():
+    time = np.arange(0, 2e-6, 1e-9)
+    edges = {"time": time, "clk": np.full_like(time, VDD),
+             "strobe": ramp(time, [1e-6], edge=20e-9),
+             "plates": np.where(time < 1.01e-6, -0.003, 0.2)}
+    starts, plates = whole_sensor.strobe_inputs(edges)
+    assert starts == pytest.approx([1e-6 + 4e-9], abs=1e-10)
+    assert plates == pytest.approx([-0.003])
 
 
 def test_clean_gap_order():
@@ -255,9 +294,18 @@ def test_run_cost_needs_every_line_once(text):
         whole_sensor.run_cost(text, 20)
 
 
+def plates_of(waves, edges):
+    """The output that ended the clock before, seen on the plates through each clock."""
+    before = np.floor(edges["time"] / PERIOD) * PERIOD - whole_sensor.SETTLED
+    return np.interp(before, waves["time"], waves["outp"] - waves["outn"])
+
+
 def write_run(folder, waves=None, edges=None, log=RUSAGE):
-    write(folder / "convert.txt", modulator() if waves is None else waves)
-    edges = gap_record() if edges is None else edges
+    waves = modulator() if waves is None else waves
+    write(folder / "convert.txt", waves)
+    if edges is None:
+        edges = gap_record(clocks=124)
+        edges["plates"] = plates_of(waves, edges)
     write(folder / "convert_edges.txt", edges, whole_sensor.EDGE_COLUMNS)
     if log is not None:
         (folder / "run.log").write_text("ngspice output\n" + log)
