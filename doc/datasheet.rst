@@ -170,7 +170,7 @@ capacitor, so S_h closes from the first pre-charge after power-up.
 Characteristics
 ---------------
 
-All figures come from the sign-off run of this revision (``signoff run
+All figures come from the sign-off run of commit 9f708f8 (``signoff run
 signoff/bhatherm.toml``, as CI runs it), worst case over the corners tt
 (1.8 V, 25 °C), ss_cold (1.62 V, -15 °C, res and cap high) and ff_hot
 (1.98 V, 85 °C, res and cap low). The front end's core is the extracted
@@ -185,7 +185,7 @@ layout (capacitance only), and the rest is schematic.
      - Corner
    * - held current change over a 0.5 ms hold at 85 °C
      - 1 %
-     - 0.0073 %
+     - 0.0072 %
      - ff_hot
    * - front-end shift over 1.62 to 1.98 V
      - 100 mK
@@ -193,11 +193,11 @@ layout (capacitance only), and the rest is schematic.
      - ff_hot
    * - DEM-averaged 1:7 ratio error, 20 mismatch seeds
      - 0.05 %
-     - 0.015 %
+     - 0.016 %
      - tt
    * - front-end shift under 50 mV of 1 MHz supply ripple
      - 100 mK
-     - 8.9 mK
+     - 11 mK
      - tt
    * - integrator settling error at phi2e, comparator kick included
      - 0.1 %
@@ -209,45 +209,49 @@ layout (capacitance only), and the rest is schematic.
      - ff_hot
    * - bias loop phase margin
      - 45°
-     - 81°
+     - 85°
      - tt
    * - bias loop start-up, from power-up and after en
      - 1000 µs
-     - 57 µs
+     - 62 µs
      - ss_cold
    * - ones-count error of the whole sensor, 256 clocks
      - 2 counts
-     - 0.11 counts
+     - 0.097 counts
      - tt
    * - ones-count error of the whole sensor, 128 cycles at -15, 25, 85 °C
      - 2 counts
-     - 0.18 counts
-     - ss_cold, 25 °C
+     - 0.17 counts
+     - tt, -15 °C
    * - total power at 1.8 V, 25 °C
      - 4 µW
-     - 1.93 µW
+     - 1.91 µW
      - tt
    * - comparator offset, 20 mismatch seeds
      - 20 mV
      - 7.6 mV
      - tt
-   * - supply current with en low, clock running
+   * - held current after an in-conversion pre-charge, against the warm-up's
+     - 0.5 %
+     - 0.21 %
+     - ss_cold
+   * - supply current with en low, clock running, controller included
      - 200 nA
-     - 1053 nA (not met)
+     - 95 nA
      - ff_hot
 
-The idle current is 47 nA at tt and 37 nA at ss_cold. At ff_hot it is
-leakage of minimum-length logic at 85 °C, most of it in the controller's
-output cells. The hold switch leaves a pedestal of -0.19 to -0.26 mV on vg
-when it opens, so the held current sits about 0.2 % above its value in the
-pre-charge. The accuracy after trim and the resolution come from the model,
-which is not built yet.
+The idle current is 44 nA at tt and 39 nA at ss_cold. At ff_hot the analog
+part draws 65 nA and the controller's gates, simulated on the kit's
+transistors in reset, 29.5 nA. The hold switch leaves a pedestal of -0.19 to
+-0.26 mV on vg when it opens, so the held current sits about 0.2 % above its
+value in the pre-charge. The accuracy after trim and the resolution come from
+the model, which is not built yet.
 
 Block currents
 --------------
 
 The power bench runs the whole sensor for 20 clocks with one pre-charge at
-tt and 1.8 V. The analog part draws 1051 nA (1.89 µW) averaged over those
+tt and 1.8 V. The analog part draws 1040 nA (1.87 µW) averaged over those
 clocks, and the controller, as the kit's standard-cell transistors over the
 same clocks, draws 23 nA (0.042 µW). Of the analog current the clock
 generator takes about 40 nA with its switch loads, the OTA with CMFB about

@@ -17,27 +17,27 @@ bhatherm is an on-die temperature sensor IP for SKY130. It reads the die tempera
 
 ## Results
 
-Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone, 60 to 65 minutes of wall time on 8 cores). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
+Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone of commit 9f708f8, 80 minutes of wall time on 8 cores, with other simulations sharing the machine for its first 15 minutes). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| held bias current change, 0.5 ms hold at 85 °C | ≤ 1 % | 0.0073 % | ff_hot | met (extracted fe) |
+| held bias current change, 0.5 ms hold at 85 °C | ≤ 1 % | 0.0072 % | ff_hot | met (extracted fe) |
 | front-end shift over 1.62 to 1.98 V | ≤ 100 mK | 21 mK | ff_hot | met (extracted fe) |
-| DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.015 % | tt, seed 19 | met (extracted fe) |
-| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 8.9 mK | tt | met (extracted fe) |
+| DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.016 % | tt, seed 20 | met (extracted fe) |
+| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 11 mK | tt | met (extracted fe) |
 | integrator settling error, comparator kick residue included | ≤ 0.1 % | 0.021 % | ss_cold | met (schematic, extracted fe) |
 | integrator phase margin, differential / common mode | ≥ 60° / ≥ 45° | 98° / 81° | ff_hot | met (schematic) |
-| bias loop phase margin | ≥ 45° | 81° | tt | met (extracted fe) |
-| bias loop start-up, through the controller's reset and after en | ≤ 1000 µs | 57 µs | ss_cold | met (extracted fe) |
-| whole sensor, ones-count error, 256 clocks at tt | ≤ 2 counts | 0.11 counts | tt | met (extracted fe) |
-| whole sensor, ones-count error, 128 cycles at -15, 25 and 85 °C | ≤ 2 counts | 0.18 counts | ss_cold, 25 °C | met (extracted fe) |
-| total power at 1.8 V, 25 °C (analog 1.89 µW, controller on the kit's cells 0.042 µW) | ≤ 4 µW | 1.93 µW | tt | met (extracted fe) |
+| bias loop phase margin | ≥ 45° | 85° | tt | met (extracted fe) |
+| bias loop start-up, through the controller's reset and after en | ≤ 1000 µs | 62 µs | ss_cold | met (extracted fe) |
+| whole sensor, ones-count error, 256 clocks at tt | ≤ 2 counts | 0.097 counts | tt | met (extracted fe) |
+| whole sensor, ones-count error, 128 cycles at -15, 25 and 85 °C | ≤ 2 counts | 0.17 counts | tt, -15 °C | met (extracted fe) |
+| total power at 1.8 V, 25 °C (analog 1.87 µW, controller on the kit's cells 0.042 µW) | ≤ 4 µW | 1.91 µW | tt | met (extracted fe) |
 | error after trim, resolution, model agreement | | not measured | | open, model not built |
 | controller bench, reset test, flow | | not measured | | open |
 
 The front end's own configuration, signoff/fe.toml, finds no DRC error in the kit's KLayout deck or in Magic and an LVS match of its 40 devices, extracts 753 fF of wiring, and catches its planted layout fault with LVS. It judges hold_droop and supply_shift on the schematic, because their benches also hold the schematic leaves fe_amp and fe_route, so those two stay open there with a reason that starts with 'tool:'.
 
-The project's own rows are met at every corner in the same run with three exceptions. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the gap order of bs and swap in every whole-sensor run, and the wrong decisions of those runs. The exceptions are the idle current at ff_hot (1053 nA against 200 nA, leakage of minimum-length logic at 85 °C), two wrong decisions in the ff_hot run at 85 °C (both with the OTA output 5.2 and 5.5 mV from zero), and one planted circuit fault that makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held.
+The project's own rows are met at every corner in the same run. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the held current after each in-conversion pre-charge (worst 0.21 % at ss_cold against 0.5 %), the idle current with en low, the controller's gates included (worst 95 nA at ff_hot against 200 nA), and the gap order of bs and swap and the wrong decisions of every whole-sensor run (none). One planted circuit fault makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held.
 
 ### Whole-sensor runs
 
@@ -45,11 +45,11 @@ The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepte
 
 | run | clocks | CPU a clock | timepoints a clock | iterations a point |
 |---|---|---|---|---|
-| convert, tt | 277 | 10.2 s | 1936 | 2.8 |
-| sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 9.4 to 10.4 s | 1921 to 1969 | 2.8 to 2.9 |
-| power, whole sensor | 41 | 9.3 s | | |
+| convert, tt | 277 | 13.6 s | 1934 | 2.8 |
+| sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 11.8 to 14.6 s | 1921 to 1961 | 2.8 |
+| power, whole sensor | 41 | 12.5 s | | |
 
-The figures were taken with eight runs at a time on eight cores. A 30-clock convert run with a lighter load cost 6.9 s a clock, before the forced timepoints were extended to 400 ns. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at. The main cost is the forced 1 ns timepoints from 60 to 400 ns after each clock edge, which correct comparator decisions need at every corner and temperature, so the whole-sensor benches carry the minutes they need and CI takes about an hour.
+The figures were taken with eight or more runs at a time on eight cores. The same decks cost about 10 s a clock in the previous clean-clone run, when nothing else shared the machine, and a 30-clock convert run with a lighter load cost 6.9 s a clock before the forced timepoints were extended to 400 ns. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at. The main cost is the forced 1 ns timepoints from 60 to 400 ns after each clock edge, which correct comparator decisions need at every corner and temperature, so the whole-sensor benches carry the minutes they need and CI takes 65 to 80 minutes.
 
 ## Use
 
