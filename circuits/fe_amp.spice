@@ -29,7 +29,8 @@ xcvb vb vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 cw_vcas vcas vss 20f
 
 * loop amplifier tail, on in pre-charge only. the switch sits in the drain, so the
-* tail's large gate stays on vb and no charge is shared with the vb line at turn-on
+* tail's large gate stays on vb and no charge is shared with the vb line at turn-on.
+* 2/0.5 drops a few mV at 200 nA, and its small gate kicks vb little
 xaen at pre_db atd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * parks the output mirror off, since its gate charge would hold it on into the hold
 xaoffm apm pre_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

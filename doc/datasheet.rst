@@ -138,8 +138,8 @@ Bias current
 In pre-charge the single unit current I_B flows through R_BIAS into Q_L, and
 seven units flow into Q_R. The loop amplifier drives the unit gates until
 n_l equals e_r, which sets I_B·R_BIAS = VT·ln 7. R_BIAS is four strips of
-res_xhigh_po, about 1.0 MΩ, so I_B is about 50 nA at 25 °C (50.96 nA in the
-supply bench at tt, schematic). The original design used 5 nA and 10 MΩ. A
+res_xhigh_po, about 1.0 MΩ, so I_B is about 50 nA at 25 °C (50.97 nA held at
+tt in the startup bench of the sign-off run of commit 9f708f8, extracted fe). The original design used 5 nA and 10 MΩ. A
 tenfold current was chosen because the emitter of the single-unit branch
 must charge about 1.5 pF of DAC capacitance through r_e = VT/I_B. At 50 nA,
 r_e is about 0.5 MΩ and τ about 0.75 µs, so a 25 µs phase is more than 30 τ.

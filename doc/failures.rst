@@ -464,22 +464,22 @@ nA (schematic of every block but fe, extracted fe).
 Held current after a pre-charge in a conversion
 -----------------------------------------------
 
-At the end of each pre-charge clock inside a conversion, the held current sat
-0.2 % (tt) and 3.4 % (ss_cold) above its warm-up value, as the startup
+At the end of each pre-charge clock inside a conversion, the held current
+sat 0.2 % (tt) and 3.4 % (ss_cold) above its warm-up value, as the startup
 bench's precharge_shift_pct showed. A run at ss_cold that saved the loop
 amplifier's nodes showed two causes. The tail's enable switch moved the gate
-of the 40 µm tail pfet from vdd to the vb line, so the shared charge lifted vb
-by about 0.5 V, and only the 20 nA of the vb branch pulled it back, which took
-about 20 µs. After that, the output sink acted about 10 µs ahead of the
+of the 40 µm tail pfet from vdd to the vb line, so the shared charge lifted
+vb by about 0.5 V, and only the 20 nA of the vb branch pulled it back, which
+took about 20 µs. After that, the output sink acted about 10 µs ahead of the
 source, because the parked output mirror (apm) had to fall from vdd with its
 0.2 pF capacitor, and vg fell 19 mV through the closed hold switch. The loop
 had not recovered when the clock ended. The tail's gate now stays on vb and
 its switch sits in the drain, and the apm capacitor is gone, since the
-diode-connected mirror already follows vdd. The startup bench gives 0.010 %
-at tt, 0.21 % at ss_cold and 0.0005 % at ff_hot (schematic of fe_amp and
-fe_route, extracted core), the bias loop's phase margin rose from 81 to
-85 degrees, and the own row precharge_settling holds the shift to 0.5 % at
-every corner.
+diode-connected mirror already follows vdd. The startup bench in the
+sign-off run of commit 9f708f8 gives 0.010 % at tt, 0.21 % at ss_cold and
+0.0005 % at ff_hot (schematic of fe_amp and fe_route, extracted core), the
+bias loop's phase margin rose from 81 to 85 degrees, and the own row
+precharge_settling holds the shift to 0.5 % at every corner.
 
 Start-up figure read the clock edges
 ------------------------------------
@@ -566,16 +566,20 @@ Decision count read the OTA output
 
 The wrong-decision count first compared each bs with the sign of the OTA
 output 1 µs before the clock ended, for outputs at least 5 mV from zero. The
-sign-off's sensor run at ff_hot and 85 °C then counted 2 wrong decisions, in
-cycles whose output was -5.55 and -5.23 mV. The comparator reads the floating
-lower plates of C_int after phi2e, not the output. The decks now also save
-the strobe and the plate difference at every timepoint, and the count reads
-the plates as the strobe starts to rise (20 % of the supply). In the same run
-the plates sat 5.0 to 5.2 mV above the output in every cycle printed, with
-either sign of the output, and those two cycles had -0.58 and -0.26 mV on the
-plates. The cause of that shift was not traced. Decisions on less than
-5 mV at the plates are not judged, which is 14 times the comparator's offset
-without mismatch (0.35 mV). The recount of that run gives no wrong decision.
+sensor run at ff_hot and 85 °C in the sign-off run of commit e87da5b counted
+2 wrong decisions, in cycles whose output was -5.55 and -5.23 mV. The
+comparator reads the floating lower plates of C_int after phi2e, not the
+output. The decks now also save the strobe and the plate difference at every
+timepoint, and the count reads the plates as the strobe starts to rise (20 %
+of the supply). A `signoff sim` rerun of that bench at ff_hot and 85 °C on
+the same circuits (extracted fe, the rest schematic), with the plates saved,
+reproduced those two cycles. The plates sat 5.0 to 5.2 mV above the output
+in every cycle printed, with either sign of the output, and those two cycles
+had -0.58 and -0.26 mV on the plates. The cause of that shift was not
+traced. Decisions on less than 5 mV at the plates are not judged, which is
+14 times the comparator's offset without mismatch (0.35 mV). The recount of
+that rerun gives no wrong decision, and so does every sensor run of the
+sign-off run of commit 9f708f8.
 
 Planted fault that stops a bench
 --------------------------------
