@@ -466,15 +466,17 @@ Held current after a pre-charge in a conversion
 
 At the end of each pre-charge clock inside a conversion, the held current
 sat 0.2 % (tt) and 3.4 % (ss_cold) above its warm-up value, as the startup
-bench's precharge_shift_pct showed. A run at ss_cold that saved the loop
-amplifier's nodes showed two causes. The tail's enable switch moved the gate
-of the 40 µm tail pfet from vdd to the vb line, so the shared charge lifted
-vb by about 0.5 V, and only the 20 nA of the vb branch pulled it back, which
-took about 20 µs. After that, the output sink acted about 10 µs ahead of the
-source, because the parked output mirror (apm) had to fall from vdd with its
-0.2 pF capacitor, and vg fell 19 mV through the closed hold switch. The loop
-had not recovered when the clock ended. The tail's gate now stays on vb and
-its switch sits in the drain, and the apm capacitor is gone, since the
+bench's precharge_shift_pct showed in the sign-off run of commit e87da5b. A
+`signoff sim` run at ss_cold of a copy of the startup deck that saved the
+loop amplifier's nodes (extracted fe, the rest schematic, not committed)
+showed two causes. The tail's enable switch moved the gate of the 40 µm tail
+pfet from vdd to the vb line, so the shared charge lifted vb by about 0.5 V,
+and only the 20 nA of the vb branch pulled it back, which took about 20 µs.
+After that, the output sink acted about 10 µs ahead of the source, because
+the parked output mirror (apm) had to fall from vdd with its 0.2 pF
+capacitor, and vg fell 19 mV through the closed hold switch. The loop had
+not recovered when the clock ended. The tail's gate now stays on vb and its
+switch sits in the drain, and the apm capacitor is gone, since the
 diode-connected mirror already follows vdd. The startup bench in the
 sign-off run of commit 9f708f8 gives 0.010 % at tt, 0.21 % at ss_cold and
 0.0005 % at ff_hot (schematic of fe_amp and fe_route, extracted core), the
