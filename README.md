@@ -17,7 +17,7 @@ bhatherm is an on-die temperature sensor IP for SKY130. It reads the die tempera
 
 ## Results
 
-Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone of commit 9f708f8, 80 minutes of wall time on 8 cores, with other simulations sharing the machine for its first 15 minutes). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
+Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone of commit 9f708f8, 80 minutes of wall time on 8 cores, with other simulations sharing the machine for its first 15 minutes; a second run of commit 438b209 took 83 minutes alone). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepte
 | sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 11.8 to 14.6 s | 1921 to 1961 | 2.8 |
 | power, whole sensor | 41 | 12.5 s | | |
 
-The figures were taken with eight or more runs at a time on eight cores. The same decks cost about 10 s a clock in the previous clean-clone run, when nothing else shared the machine, and a 30-clock convert run with a lighter load cost 6.9 s a clock before the forced timepoints were extended to 400 ns. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at. The main cost is the forced 1 ns timepoints from 60 to 400 ns after each clock edge, which correct comparator decisions need at every corner and temperature, so the whole-sensor benches carry the minutes they need and CI takes 65 to 80 minutes.
+The figures were taken with eight or more runs at a time on eight cores. A second clean-clone run of the same circuits (commit 438b209, 4993 s of wall time, nothing else on the machine) gave 13.4 to 14.7 s a clock. The previous circuits cost about 10 s a clock in CI, with the same timepoints and iterations a clock, and the cause of the rise was not traced. A 30-clock convert run with a lighter load cost 6.9 s a clock before the forced timepoints were extended to 400 ns. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at. The main cost is the forced 1 ns timepoints from 60 to 400 ns after each clock edge, which correct comparator decisions need at every corner and temperature, so the whole-sensor benches carry the minutes they need and CI takes 65 to 85 minutes.
 
 ## Use
 
