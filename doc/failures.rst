@@ -593,3 +593,28 @@ gives no value as an error rather than as the row failing, so the fault is
 not caught. It stays listed as a miss. A second fault, phi2e taken from the
 clock generator's first delay tap, moves a figure that the sign-off reads
 and fails clkgen_order.
+
+Held states in the OTA loop bench
+---------------------------------
+
+The ota_loop bench first fed the emitters and the bias block from ideal
+PTAT sources and took each state's operating point from a plain dc
+solution. In phi2 the summing nodes have no dc path but the open CDS
+switches, so gmin against their off channels put the nodes at 5 mV
+(ss_cold), 49 mV (tt) and 104 mV (ff_hot) in plain ngspice runs of that
+deck (schematic), where a transient holds them at 0.61 to 0.68 V. At
+ff_hot the phi2 loop then crossed unity at 124 kHz against 200 kHz in
+phi1 and had 26 dB of loop gain at 0.1 Hz, although its margin was 98.1°
+against 99.3° from the held state.
+
+The bench now feeds the integrator from the front end and the bias block,
+runs four pre-charge clocks and then the measured states in a transient,
+and ties vg and, in phi2, the summing nodes through 1e15 H to the values
+the transient left there, so each ac run starts from the held state. With
+those ties and the 1 F loop breaks the sparse solver lost the ac solution
+to rounding: in a trial deck at tt it gave a 127° margin in place of 105°,
+and with a tighter pivot threshold a common-mode loop gain that crossed
+unity several times at ss_cold. The bench uses KLU, whose margins at ss_cold
+and ff_hot stayed within 0.001° when the ties were made 100 times smaller
+and the breaks' capacitors 1000 times smaller, and it voids its figures
+when a loop gain crosses unity more than once.
