@@ -25,7 +25,7 @@ xrst rst_in rst_n pad 0 tb_inv
 ven en_in 0 pwl(0 0 410u 0 410.01u {vdd})
 xen en_in en pad 0 tb_inv
 
-.include benches/strobe_steps.spice
+.include benches/decision_steps.spice
 
 x1 vdd 0 clk rst_n en 0 0 0 0 0 0 0 0
 + dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid bs bhatherm

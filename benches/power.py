@@ -176,7 +176,7 @@ def sensor_deck(paths, stop):
 .include {paths['root']}/build/rtl/bhatherm_ctrl_logic.spice
 .options klu
 .param period={PERIOD:g}
-.include {paths['root']}/benches/strobe_steps.spice
+.include {paths['root']}/benches/decision_steps.spice
 
 .subckt tb_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -203,6 +203,7 @@ x1 vdd 0 clk rst_n en 0 0 0 0 0 0 0 0
 {NODESETS}
 .control
 set num_threads=1
+set xtrtol=2
 save i(vsupply) v(x1.ckc) v(x1.d) {' '.join(f'v({_sensor_node(name)})' for name in CONTROLS)}
 tran 0.5u {stop:g} 0 1u
 rusage all
