@@ -248,8 +248,9 @@ the SR latch. The same happened in a small bench of the clock generator and
 comparator alone (19 wrong of 38 at 5 mV). Forced timepoints every 1 ns from
 60 to 180 ns after each rising clk edge, which covers the strobe and the
 decision at every corner, gave 0 wrong of 38 at tt, ss_cold and ff_hot;
-1.25 ns left 14 wrong at ff_hot. Every whole-sensor deck includes those
-timepoints. The first cut's "timestep race"
+1.25 ns left 14 wrong at ff_hot. Every whole-sensor deck included those
+timepoints until they were keyed to the decision (Cost of a whole-sensor
+clock). The first cut's "timestep race"
 above was most likely the same effect.
 
 Decisions lost at the end of the strobe
@@ -423,9 +424,147 @@ cost about 500 timepoints a clock, because ngspice starts each interval
 after a breakpoint with a tenth of it. With the capture window of the
 comparator (21 more MOSFETs) and the forced timepoints widened to 200 ns,
 the rows run in CI's sign-off, eight runs at a time on eight cores, where the
-CPU time a clock is higher than alone (see the README for the figures of
-the sign-off run). Three recorded steps leave a clock above the 5 s aimed
-at, so the whole-sensor benches carry the minutes they need.
+CPU time a clock is higher than alone. At that stage three recorded steps
+had left a clock above the 5 s then aimed at.
+
+The forced window was later widened to 60 to 400 ns after every rising edge
+(Decisions lost at ss and 85 °C) and cost 1890 timepoints a clock. It was
+then replaced by timepoints keyed to the comparator's decision. The steps
+below were timed on a 30-clock convert deck at tt (20 warm-up clocks and 7
+modulator cycles) and, where a corner is named, on 60-clock decks at ss_cold
+and ff_hot (34 modulator cycles), all on the schematic with the extracted
+core fe. Four to nine simulations shared the eight cores, so CPU seconds
+compare only within one batch, while timepoints and iterations do not depend
+on the load. Wrong decisions were counted by benches/whole_sensor.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU a clock
+     - Timepoints a clock
+     - Iterations a point
+     - Wrong decisions
+   * - 1 ns steps forced 60 to 400 ns after each rising edge
+     - 9.2 s
+     - 1890
+     - 2.7
+     - 0 of 7
+   * - no forced steps
+     - 4.5 s
+     - 459
+     - 4.6
+     - 1 of 7
+   * - a breakpoint every 2 ns while the comparator fires
+     - 5.2 s
+     - 537
+     - 4.3
+     - 0 of 7
+   * - the same, xtrtol = 7
+     - 1.7 s
+     - 202
+     - 4.9
+     - 3 of 7
+   * - a breakpoint every 2 ns from the first delay ramp at 1.3 V until the
+       latch has decided
+     - 5.8 s
+     - 479
+     - 4.5
+     - 0 of 7
+   * - the same, chgtol = 1e-13, abstol = 1e-10, vntol = 1e-5
+     - 2.8 s
+     - 253
+     - 5.1
+     - 0 of 7, 1 of 34 at ff_hot
+   * - the same, method = gear
+     - 7.3 s
+     - 674
+     - 3.9
+     - 0 of 7
+   * - the same, xtrtol = 2 (taken)
+     - 4.1 s
+     - 321
+     - 4.6
+     - 0 of 7, 0 of 34 at ss_cold and ff_hot
+
+ngspice sets trtol to 1 in any circuit that holds XSPICE elements, and the
+controller's gates are such elements. Only the control variable xtrtol
+overrides that, so trtol in .options does nothing in these decks, and the
+looser tolerances of the earlier trial had changed only chgtol, abstol and
+vntol.
+
+Keyed to the comparator's fire signal, the window opened only once a
+timepoint had passed the strobe's edge. With xtrtol = 7 that step was 9 ns,
+and the StrongARM decided inputs of 16 to 157 mV wrongly because the pair's
+steering was lost inside it. The window now opens when the clock
+generator's first delay ramp falls through 1.3 V, 20 to 35 ns ahead of the
+strobe. The adc bridges first had a 10 mV band between their 0 and 1 levels.
+A ramp sample inside the band made the window unknown, the ring of ticks
+then stayed unknown through the strobe, and in a run at ss_cold 19 of 34
+cycles had no fine steps and one decided wrongly. The bridges now switch at
+one level.
+
+With the looser chgtol, abstol and vntol, a decided StrongARM at ff_hot
+flipped to its other state within one 0.35 ns step that followed an 8.5 ns
+step, 156 ns after the rising edge, while the capture window was still open,
+and d followed it. The StrongARM holds itself by feedback during the strobe
+and the SR latch always does, so those tolerances are not used. method =
+gear cost more timepoints, and itl4 = 30 changed nothing, because no
+timepoint reached the iteration limit.
+
+With xtrtol = 2 the bitstream of every run matched a run at 1 over the same
+clocks, the front end's ratio moved by at most 0.003 % and each cycle's
+integrator output by at most 2.2 mV (1.6 % of a ΔVBE step). With 3 the
+outputs moved by up to 5.3 mV at ff_hot, so 2 is taken.
+
+A conversion clock of the deck as taken falls into these events at tt, from
+ngspice's rusage read at stops placed at each event over 8 clocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Events, time after the rising edge
+     - Timepoints tried
+     - Iterations
+   * - phi2e falls, first delay ramp (0 to 70 ns)
+     - 73
+     - 260
+   * - strobe and decision (70 to 170 ns)
+     - 93
+     - 424
+   * - phi2 falls (170 to 300 ns)
+     - 70
+     - 370
+   * - ckc rises, bs moves (300 to 420 ns)
+     - 68
+     - 346
+   * - phi1 rises (0.42 to 1 µs)
+     - 48
+     - 217
+   * - rest of phi1 (1 to 25 µs)
+     - 33
+     - 81
+   * - clk falls, phi1 falls (25 to 25.2 µs)
+     - 70
+     - 394
+   * - phi2 rises, swap (25.2 to 25.6 µs)
+     - 46
+     - 245
+   * - rest of phi2 (25.6 to 50 µs)
+     - 42
+     - 136
+
+Timepoints tried include the rejected ones. Taking the node with the
+largest change of slope at each accepted timepoint, the clock generator's
+delay stages set about 40 % of the timepoints (most at the first stage's
+floating pmos source and at the last two stages), the comparator 16 %, the
+DAC's switch drivers 13 %, the integrator's switch drivers 13 % and the
+front end's route logic 7 %. The warm-up clocks, with no strobe, cost 230
+timepoints, much like the rest of a conversion clock. The warm-up already
+starts from node sets near the pre-charge state and the operating point
+takes under 1 s, so starting it nearer its settled state would save
+nothing. The clock generator's delay stages are the next lever if a clock
+must cost less.
 
 Hold switch on the substrate
 ----------------------------
