@@ -17,7 +17,8 @@ rsupply supply vdd 2
 cdecouple vdd 0 100p
 vpad pad 0 {vdd}
 
-* reset released at 20 us, en falls in the eighth warm-up clock, 10 ns edges through the pad inverters
+* reset released at 20 us, en falls in the eighth warm-up clock, 10 ns edges through the pad
+* inverters. The clock-stopped run of benches/idle.py replaces vclk by a pwl that ends 10 us after en
 vclk clk_in 0 pulse({vdd} 0 {period} 10n 10n {period/2 - 10n} {period})
 xclk clk_in clk pad 0 tb_inv
 vrst rst_in 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
@@ -40,19 +41,36 @@ x1 vdd 0 clk rst_n en 0 0 0 0 0 0 0 0
 .control
 set num_threads=1
 set numdgt=8
-save i(vsupply) v(vdd) v(x1.xfe.vg) v(x1.pd)
+save i(vsupply) v(vdd) v(x1.xfe.vg) v(x1.pd) v(clk) v(en)
 tran 0.5u 1.1m 0 1u
 rusage all
 
 * the loop runs before en falls, and pd holds vg at vdd from 600 us on
 let vg_running = -1
 let vg_idle = -1
+let vg_end = -1
 let vdd_idle = -1
 let pd_idle = -1
+let pd_end = -1
 meas tran vg_running find v(x1.xfe.vg) at=400u
 meas tran vg_idle find v(x1.xfe.vg) at=600u
+meas tran vg_end find v(x1.xfe.vg) at=1100u
 meas tran vdd_idle find v(vdd) at=600u
 meas tran pd_idle find v(x1.pd) at=600u
+meas tran pd_end find v(x1.pd) at=1100u
+
+* clk's last falling edge after en, and its peak in the measured clocks
+let half = 0.5 * vdd_idle
+let en_fall = -1
+let clk_last = -1
+let clk_peak = -1
+meas tran en_fall when v(en)=$&half fall=1
+meas tran clk_last when v(clk)=$&half fall=last
+meas tran clk_peak max v(clk) from=600u to=1100u
+let clk_after_en = 1e6 * (clk_last - en_fall)
+let clk_level = clk_peak / vdd_idle
+echo "clk_stop_after_en_us = $&clk_after_en"
+echo "clk_peak_level = $&clk_level"
 
 * ten whole clocks
 let supply = 1
@@ -60,9 +78,11 @@ meas tran supply avg i(vsupply) from=600u to=1100u
 
 let running_gap = 1000 * (vdd_idle - vg_running)
 let idle_gap = 1000 * (vdd_idle - vg_idle)
+let end_gap = 1000 * (vdd_idle - vg_end)
 echo "vg_running_gap_mv = $&running_gap"
 echo "vg_idle_gap_mv = $&idle_gap"
-if supply > 0 | vg_running < 0 | vg_idle < 0 | pd_idle < 0.5 * vdd_idle | idle_gap > 20 | running_gap < 500
+echo "vg_end_gap_mv = $&end_gap"
+if supply > 0 | vg_running < 0 | vg_idle < 0 | vg_end < 0 | pd_idle < 0.5 * vdd_idle | pd_end < 0.5 * vdd_idle | idle_gap > 20 | end_gap > 20 | running_gap < 500
   echo "error: vg did not run before en fell, or pd did not hold it at vdd"
 else
   let current = -1e9 * supply

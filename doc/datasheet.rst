@@ -38,7 +38,7 @@ Pins
      - asynchronous reset, active low
    * - en
      - in
-     - conversions run while high
+     - conversions run while high, power-down at once while low
    * - trim[7:0]
      - in
      - static signed offset in counts
@@ -75,15 +75,18 @@ empties the integrator, so every conversion is incremental. In a pre-charge
 clock the front end runs as its bias loop with the hold switch closed, and
 the DAC and integrator are idle.
 
-While rst_n is asserted or en is low, the controller holds pd high. pd pulls
-vg to vdd through two pfets in series, turns the loop amplifier and the
-start-up off, and so turns off every branch fed from vg, the OTA's bias
-included. The ckc edge that starts the warm-up lowers pd and raises pre
-together, so every warm-up starts as at power-up. Without pd, vg would leak
-towards vss during a long idle time and the disabled sensor would draw tens
-of µA. While pd is low, the node between the two pull-up pfets is held at the
-follower's output, so the inner pfet, in its own n-well on that node, stands
-off nothing against vg.
+While rst_n is asserted or en is low, the controller holds pd high. en acts
+without a clock, as rst_n does. When en falls, pd rises and the controller
+returns to idle at once, with every output at its reset value (dout cleared),
+so a host may stop clk as soon as it lowers en. When en rises, the controller
+stays idle until the next ckc edge, which lowers pd and raises pre together
+and starts the warm-up, so every warm-up starts as at power-up. pd pulls vg to
+vdd through two pfets in series, turns the loop amplifier and the start-up
+off, and so turns off every branch fed from vg, the OTA's bias included.
+Without pd, vg would leak towards vss during a long idle time and the disabled
+sensor would draw tens of µA. While pd is low, the node between the two
+pull-up pfets is held at the follower's output, so the inner pfet, in its own
+n-well on that node, stands off nothing against vg.
 
 For bs = 0 the front end swaps its currents while phi2 is high. e_r steps down
 and e_l up by ΔVBE, and the 27 unit capacitors on each side move
@@ -93,7 +96,13 @@ move −2·2·C_u·VBE, with VBE that of Q_L at the single unit current. α = 27
 Controller
 ----------
 
-The controller is clocked by ckc alone and holds the decision register.
+The controller is clocked by ckc and holds the decision register. rst_n low
+or en low clears one flip-flop, started, at once, and started holds every
+other flip-flop in reset at the values of the first warm-up clock, with pre
+masked low and pd high. The next ckc edge sets started, and the other
+flip-flops leave reset a clock-to-q delay after that edge, a whole clock ahead
+of their first active edge. A release close to a ckc edge can therefore delay
+the warm-up by one clock, but it never leaves part of the state behind.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +136,7 @@ The controller is clocked by ckc alone and holds the decision register.
      - one-hot single unit of the DEM rotation
    * - pd
      - out
-     - power-down, high in reset and while en is low
+     - power-down, high at once in reset and while en is low
    * - dout[11:0], valid
      - out
      - as the pins
@@ -240,12 +249,42 @@ layout (capacitance only), and the rest is schematic.
      - 95 nA
      - ff_hot
 
-The idle current is 44 nA at tt and 39 nA at ss_cold. At ff_hot the analog
-part draws 65 nA and the controller's gates, simulated on the kit's
-transistors in reset, 29.5 nA. The hold switch leaves a pedestal of -0.19 to
--0.26 mV on vg when it opens, so the held current sits about 0.2 % above its
-value in the pre-charge. The accuracy after trim and the resolution come from
-the model, which is not built yet.
+The idle bench runs the whole sensor with en low twice, once with clk running
+and once with clk stopped 10 µs after en falls, and its row takes the larger
+current. The controller's gates are simulated on the kit's transistors with
+en low and ckc stopped, and their current is added to both cases. The table
+gives `signoff sim` of the idle bench at each corner on the controller whose
+en acts without a clock (schematic of every block but fe, extracted fe).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk running
+     - clk stopped
+     - of which the controller's gates
+   * - tt
+     - 44.2 nA
+     - 4.8 nA
+     - 3.2 nA
+   * - ss_cold
+     - 38.9 nA
+     - 3.8 nA
+     - 2.3 nA
+   * - ff_hot
+     - 96.8 nA
+     - 35.7 nA
+     - 31.6 nA
+
+With clk stopped, vg is at vdd and pd is high at every corner. The
+clock-running figures leave out the controller's own clock load. A separate
+ngspice run of the gates alone at tt, with ckc running and en low, drew
+18.9 nA against 3.2 nA with ckc stopped.
+
+The hold switch leaves a pedestal of -0.19 to -0.26 mV on vg when it opens,
+so the held current sits about 0.2 % above its value in the pre-charge. The
+accuracy after trim and the resolution come from the model, which is not
+built yet.
 
 Block currents
 --------------

@@ -461,6 +461,20 @@ supply current. `signoff sim` of the idle bench gives 44 nA at tt, 39 nA at
 ss_cold and 95 nA at ff_hot, of which the controller draws 3.2, 2.3 and 29.5
 nA (schematic of every block but fe, extracted fe).
 
+Sensor stayed on with clk stopped after en
+------------------------------------------
+
+The controller raised pd and returned to idle only at a ckc edge after en
+fell. The idle bench's clock-stopped deck stops clk 10 µs after en falls in
+the eighth warm-up clock. Run in plain ngspice at tt with the previous
+controller netlist, it kept pd low and the front end in its warm-up: vg
+stayed at 0.67 V, 1.13 V below vdd, the bias loop kept running and the sensor
+drew 1406 nA against the 200 nA of its row, so the deck printed its error.
+en low now clears one flip-flop at once, which holds the rest of the
+controller in reset with pd high, and the first ckc edge after en rises
+starts the warm-up. `signoff sim` of the idle bench then holds vg at vdd with
+clk stopped at every corner (schematic of every block but fe, extracted fe).
+
 Held current after a pre-charge in a conversion
 -----------------------------------------------
 

@@ -19,14 +19,33 @@ module bhatherm_ctrl (
     localparam int WARM_CLOCKS = 20;
     localparam int CONV_CLOCKS = 4096;
 
-    typedef enum logic [1:0] {IDLE, WARM, CONV} mode_t;
+    typedef enum logic {WARM, CONV} mode_t;
 
     mode_t       mode;
+    logic        started;
+    logic        precharge;
     logic [11:0] clock_index;
     logic [3:0]  decade;
     logic [11:0] ones;
     logic [2:0]  p;
     logic [2:0]  q;
+
+    // rst_n and en act at once through started, and only started is released by ckc.
+    // The other flops leave reset a clock-to-q after that edge, a whole period ahead of
+    // their first active edge, so an en that rises close to a ckc edge cannot split them.
+    // Their reset state is the first warm-up cycle, which the outputs show once started.
+    logic enabled;
+    assign enabled = rst_n && en;
+
+    always_ff @(posedge ckc or negedge enabled) begin
+        if (!enabled)
+            started <= 1'b0;
+        else
+            started <= 1'b1;
+    end
+
+    assign pd  = !started;
+    assign pre = precharge && started;
 
     // cycle that is ending at this edge
     logic last_warm, last_conv, packet_one;
@@ -37,7 +56,7 @@ module bhatherm_ctrl (
     // pointers after the ended cycle
     logic [2:0] p_next, q_next;
     assign p_next = (run && !bs) ? p + 3'd1 : p;
-    assign q_next = pre ? q + 3'd1 : q;
+    assign q_next = precharge ? q + 3'd1 : q;
 
     // ones-count with the ended cycle, plus trim, saturated
     logic [11:0]       ones_final;
@@ -45,26 +64,24 @@ module bhatherm_ctrl (
     assign ones_final = ones + {11'd0, packet_one};
     assign trimmed    = $signed({2'b00, ones_final}) + $signed({{6{trim[7]}}, trim});
 
-    always_ff @(posedge ckc or negedge rst_n) begin
-        if (!rst_n) begin
-            mode        <= IDLE;
+    always_ff @(posedge ckc or negedge started) begin
+        if (!started) begin
+            mode        <= WARM;
             clock_index <= '0;
             decade      <= '0;
             ones        <= '0;
             p           <= '0;
             q           <= '0;
             bs          <= 1'b0;
-            pre         <= 1'b0;
+            precharge   <= 1'b1;
             run         <= 1'b0;
             int_rst     <= 1'b1;
             sel         <= 8'b0000_0001;
-            pd          <= 1'b1;
             dout        <= '0;
             valid       <= 1'b0;
         end else begin
-            bs         <= d;
-            valid      <= 1'b0;
-            pd         <= !en;
+            bs    <= d;
+            valid <= 1'b0;
 
             // pointers and count from the ended cycle
             p <= p_next;
@@ -73,21 +90,9 @@ module bhatherm_ctrl (
                 ones <= ones_final;
 
             // next cycle
-            if (!en) begin
-                mode        <= IDLE;
-                clock_index <= '0;
-                decade      <= '0;
-                pre         <= 1'b0;
-                run         <= 1'b0;
-                int_rst     <= 1'b1;
-                sel         <= 8'b1 << q_next;
-            end else if (mode == IDLE || last_warm || last_conv) begin
-                if (mode == IDLE) begin
-                    mode <= WARM;
-                end else begin
-                    mode <= CONV;
-                    ones <= '0;
-                end
+            if (last_warm || last_conv) begin
+                mode <= CONV;
+                ones <= '0;
                 if (last_conv) begin
                     valid <= 1'b1;
                     if (trimmed < 0)
@@ -99,28 +104,28 @@ module bhatherm_ctrl (
                 end
                 clock_index <= '0;
                 decade      <= '0;
-                pre         <= 1'b1;
+                precharge   <= 1'b1;
                 run         <= 1'b0;
                 int_rst     <= 1'b1;
                 sel         <= 8'b1 << q_next;
             end else begin
                 clock_index <= clock_index + 12'd1;
                 if (mode == WARM) begin
-                    pre     <= 1'b1;
-                    run     <= 1'b0;
-                    int_rst <= 1'b1;
-                    sel     <= 8'b1 << q_next;
+                    precharge <= 1'b1;
+                    run       <= 1'b0;
+                    int_rst   <= 1'b1;
+                    sel       <= 8'b1 << q_next;
                 end else begin
                     decade  <= (decade == 4'd9) ? 4'd0 : decade + 4'd1;
                     int_rst <= 1'b0;
                     if (decade == 4'd9) begin
-                        pre <= 1'b1;
-                        run <= 1'b0;
-                        sel <= 8'b1 << q_next;
+                        precharge <= 1'b1;
+                        run       <= 1'b0;
+                        sel       <= 8'b1 << q_next;
                     end else begin
-                        pre <= 1'b0;
-                        run <= 1'b1;
-                        sel <= 8'b1 << p_next;
+                        precharge <= 1'b0;
+                        run       <= 1'b1;
+                        sel       <= 8'b1 << p_next;
                     end
                 end
             end

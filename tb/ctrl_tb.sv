@@ -8,7 +8,7 @@ module ctrl_tb;
 
     logic        ckc = 1'b0;
     logic        rst_n = 1'b1;
-    logic        en = 1'b0;
+    logic        en = 1'b1;
     logic        d = 1'b0;
     logic [7:0]  trim = 8'd0;
     logic        pre, run, int_rst, bs, pd, valid;
@@ -36,6 +36,7 @@ module ctrl_tb;
     int step_vbe = 1700;
 
     // reference state
+    bit  idle = 1'b1;
     int  index = 0;
     bit  warm = 1'b1;
     bit  applied = 1'b0;
@@ -76,10 +77,38 @@ module ctrl_tb;
         if (pd !== 1'b0) fail($sformatf("pd=%b index=%0d warm=%0d", pd, index, warm));
     endtask
 
+    // reset values, which en low or rst_n low must give without a ckc edge
+    task automatic check_idle(input string when);
+        if ((^{pre, run, int_rst, bs, sel, pd, dout, valid}) === 1'bx) begin
+            unknowns++;
+            fail($sformatf("unknown output %s", when));
+        end
+        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || bs !== 1'b0 || sel !== 8'b1 ||
+            pd !== 1'b1 || dout !== 12'd0 || valid !== 1'b0)
+            fail($sformatf("not idle %s: pre=%b run=%b int_rst=%b bs=%b sel=%b pd=%b dout=%0d valid=%b",
+                           when, pre, run, int_rst, bs, sel, pd, dout, valid));
+    endtask
+
+    // reference back to idle as soon as en or rst_n falls
+    always @(negedge en or negedge rst_n) begin
+        idle = 1'b1;
+        index = 0;
+        warm = 1'b1;
+        applied = 1'b0;
+        ref_run = 1'b0;
+        ref_pre = 1'b0;
+        ref_p = 0;
+        ref_q = 0;
+        ones = 0;
+        expect_dout = -1;
+    end
+
     // reference update at every ckc edge
     always @(posedge ckc) begin
         #100;
-        if (rst_n) begin
+        if (!rst_n || !en) begin
+            check_idle("at ckc");
+        end else begin
             if (ref_run) begin
                 ones += applied;
                 if (!applied) begin
@@ -91,14 +120,11 @@ module ctrl_tb;
                 pre_per_unit[ref_q]++;
                 ref_q = (ref_q + 1) % 8;
             end
-            applied = d;
+
+            // bs stays in reset through the edge that ends idle
+            applied = idle ? 1'b0 : d;
+            idle = 1'b0;
             if (bs !== applied) fail($sformatf("bs=%b applied=%b index=%0d", bs, applied, index));
-        end
-        if (rst_n && !en) begin
-            ref_run = 1'b0;
-            ref_pre = 1'b0;
-        end
-        if (rst_n && en) begin
 
             if (warm && index == WARM) begin
                 warm = 1'b0;
@@ -127,19 +153,15 @@ module ctrl_tb;
     initial begin
         // reset values
         #100 rst_n = 1'b0;
+        en = 1'b0;
         #1000;
-        if ((^{pre, run, int_rst, bs, sel, pd, dout, valid}) === 1'bx) begin
-            unknowns++;
-            fail("unknown output in reset");
-        end
-        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || bs !== 1'b0 || pd !== 1'b1 || valid !== 1'b0)
-            fail("reset values");
+        check_idle("in reset");
         rst_n = 1'b1;
 
         // pd stays high through reset release and while en is low
         repeat (3) tick();
         #200;
-        if (pd !== 1'b1 || pre !== 1'b0 || run !== 1'b0) fail("outputs with en low after reset");
+        check_idle("with en low after reset");
         en = 1'b1;
         trim = 8'sd17;
 
@@ -159,33 +181,34 @@ module ctrl_tb;
         end
         $display("conversion dout = %0d, ones = %0d", dout, expect_dout - 17);
 
-        // en low parks the front end
+        // en low acts without ckc, here in the low phase of a running clock
+        #(PERIOD / 4);
         en = 1'b0;
-        tick();
-        #200;
-        if (pre !== 1'b0 || run !== 1'b0 || int_rst !== 1'b1 || pd !== 1'b1) fail("outputs with en low");
+        #1;
+        check_idle("at once after en fell");
+        repeat (2) tick();
 
-        // pd follows en only at ckc
+        // warm-up again, then en low with ckc stopped
         en = 1'b1;
-        #200;
-        if (pd !== 1'b1) fail("pd moved without ckc");
+        repeat (5) tick();
+        if (pd !== 1'b0 || pre !== 1'b1) fail("no warm-up after en rose");
+        #(PERIOD / 4);
         en = 1'b0;
-        tick();
-        #200;
-        if (pd !== 1'b1) fail("pd fell while en was low at ckc");
+        #1;
+        check_idle("at once after en fell with ckc stopped");
+        #(10 * PERIOD);
+        check_idle("after ten periods with en low and ckc stopped");
 
-        // trim saturation at the low end
+        // en high ahead of ckc: idle until ckc resumes, then a whole warm-up and conversion,
+        // with trim saturating at the low end
         trim = 8'h80;
         step_dvbe = 10;
         step_vbe = 4000;
         residue = 0;
-        index = 0;
-        warm = 1'b1;
-        ref_run = 1'b0;
-        ref_pre = 1'b0;
-        expect_dout = -1;
         valid_count = 0;
         en = 1'b1;
+        #(2 * PERIOD);
+        check_idle("with en high before ckc resumed");
         repeat (WARM + CONV + 3) tick();
         if (valid_count != 1 || dout !== 12'd0) fail($sformatf("low saturation dout=%0d", dout));
 

@@ -38,6 +38,18 @@ def test_set_flop_uses_the_set_pin():
     assert "a2 n8 clk rst_n_active NULL q NULL tiny_logic_flop1" in lines
 
 
+def test_reset_from_a_gate_gets_one_inverter():
+    netlist = json.loads(json.dumps(TINY))
+    cells = netlist["modules"]["tiny"]["cells"]
+    cells["flop"]["connections"]["R"] = [7]
+    cells["echo"] = {"type": "$_DFF_PN0_", "connections": {"C": [2], "D": [4], "R": [7], "Q": [9]}}
+    lines = instances(xspice_netlist.convert(netlist, "tiny", "tiny_logic"))
+    assert sum(line.endswith("y0_active tiny_logic_not") for line in lines) == 1
+    flops = [line for line in lines if line.endswith("tiny_logic_flop0")]
+    assert len(flops) == 2
+    assert all(" NULL y0_active " in line for line in flops)
+
+
 def test_unknown_cell_fails():
     netlist = json.loads(json.dumps(TINY))
     netlist["modules"]["tiny"]["cells"]["and"]["type"] = "$_MUX_"
@@ -63,9 +75,9 @@ def test_missing_module_and_garbled_file_fail(tmp_path):
 
 DECK = """controller gates alone
 .include {netlist}
-vckc ckc 0 pulse(0 1.8 50u 5n 5n 25u 50u)
+vckc ckc 0 {ckc}
 vrst rst_n 0 pwl(0 0 20u 0 20.01u 1.8)
-ven en 0 1.8
+ven en 0 {en}
 vd d 0 0
 vz z 0 0
 ain [ckc rst_n en d z z z z z z z z] [ckc_d rst_n_d en_d d_d t7 t6 t5 t4 t3 t2 t1 t0] tolevel
@@ -76,7 +88,7 @@ aout [pre_d run_d int_rst_d s0 s1 pd_d] [pre run int_rst sel0 sel1 pd] toanalog
 .model toanalog dac_bridge(out_low=0 out_high=1.8)
 .control
 set num_threads=1
-tran 1u 1.7m 0 1u
+tran 1u {stop} 0 1u
 set wr_singlescale
 wrdata {output} v(pre) v(run) v(int_rst) v(sel0) v(sel1) v(pd)
 .endc
@@ -90,14 +102,20 @@ def edges(time, wave):
     return [(round(time[i + 1] * 1e6), bool(high[i + 1])) for i in index]
 
 
-def test_controller_gates_sequence(tmp_path):
+CLOCK = "pulse(0 1.8 50u 5n 5n 25u 50u)"
+
+
+def simulate(folder, ckc=CLOCK, en="1.8", stop="1.7m"):
     netlist = ROOT / "build" / "rtl" / "bhatherm_ctrl_logic.spice"
     assert netlist.is_file(), "run make logic first"
-    deck = tmp_path / "deck.sp"
-    deck.write_text(DECK.format(netlist=netlist, output=tmp_path / "out.txt"))
-    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=300)
-    data = np.loadtxt(tmp_path / "out.txt")
-    time, pre, run, int_rst, sel0, sel1, pd = data.T
+    deck = folder / "deck.sp"
+    deck.write_text(DECK.format(netlist=netlist, output=folder / "out.txt", ckc=ckc, en=en, stop=stop))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True, capture_output=True, timeout=300)
+    return np.loadtxt(folder / "out.txt").T
+
+
+def test_controller_gates_sequence(tmp_path):
+    time, pre, run, int_rst, sel0, sel1, pd = simulate(tmp_path)
     # first ckc after reset starts the 20 warm clocks, conversion clock 0 is at the 21st
     assert edges(time, pre) == [(50, True), (1100, False), (1550, True), (1600, False)]
     assert edges(time, run) == [(1100, True), (1550, False), (1600, True)]
@@ -107,3 +125,20 @@ def test_controller_gates_sequence(tmp_path):
     assert edges(time, pd) == [(50, False)]
     # q moves after every pre-charge, p after every dVBE cycle (d held at 0 here)
     assert edges(time, sel1)[:2] == [(100, True), (150, False)]
+
+
+def test_en_low_acts_without_ckc(tmp_path):
+    # ckc stops low after its edge at 200 us, en falls at 260 us and rises at 400 us,
+    # and ckc resumes with an edge at 500 us
+    ckc = "pwl(0 0 50u 0 50.005u 1.8 75u 1.8 75.005u 0 100u 0 100.005u 1.8 125u 1.8 125.005u 0 " \
+          "150u 0 150.005u 1.8 175u 1.8 175.005u 0 200u 0 200.005u 1.8 225u 1.8 225.005u 0 " \
+          "500u 0 500.005u 1.8 525u 1.8 525.005u 0 550u 0 550.005u 1.8 575u 1.8 575.005u 0)"
+    en = "pwl(0 1.8 260u 1.8 260.01u 0 400u 0 400.01u 1.8)"
+    time, pre, run, int_rst, sel0, sel1, pd = simulate(tmp_path, ckc, en, "600u")
+    assert edges(time, pd) == [(50, False), (260, True), (500, False)]
+    assert edges(time, pre) == [(50, True), (260, False), (500, True)]
+    # q starts again from unit 0
+    assert edges(time, sel0) == [(100, False), (260, True), (550, False)]
+    assert edges(time, sel1) == [(100, True), (150, False), (550, True)]
+    assert not any(run > 0.9)
+    assert all(int_rst > 0.9)
