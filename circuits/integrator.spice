@@ -57,6 +57,12 @@ xcdsn sn outp cds cds_b vcm vss integrator_tswitch
 xintp intn outn close close_b vcm vss integrator_tswitch
 xintn intp outp close close_b vcm vss integrator_tswitch
 
+* dummies on the floating plates, source and drain on the plate, on while the switches are off
+* full size of the plate-side switch device, because nearly all of that device's channel
+* charge lands on the plate when it opens, and the charge follows the plate's voltage
+xdumn intn close_b intn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdump intp close_b intp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
 * estimated wire load
 cw_sp sp vss 15f
 cw_sn sn vss 15f
