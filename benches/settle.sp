@@ -37,7 +37,7 @@ vss vss 0 0
 * (phi2e, strobe, phi2, phi1e, phi1) and 10 ns edges
 * the comparator reads the floating lower plates of c_int, so a second run with the strobe
 * idle gives the share of its kick that stays on c_int
-* hold_b low stretches phi2 of cycles b and c to 125 us and of the last cycle d to 410 us,
+* hold_b low stretches phi2 of cycles b and c to 125 us and of the last cycle d to 425 us,
 * with the strobe idle, so the settled value and the leakage of sp and sn are seen
 * hold1_b low stretches phi1 of cycle d to 375 us, in which intp and intn float
 vs1e s1e 0 pulse(0 {vdd} 10.5u 10n 10n 24.5u 50u)
@@ -188,6 +188,13 @@ foreach strobe_on 1 0
 
     * state gain from the vbe packets after c that follow another vbe packet, with vo read
     * 1 us before phi2e falls
+    * resolution: the fit's standard error, printed as state_gain_sigma_pct, is 0.013 to
+    * 0.033 % over the corners. Most of it is packets that depend on the states before them,
+    * because the ota's output common mode moves with the square of the state and the
+    * emitters follow sp and sn, and reltol = 1e-4 lowers it only from 0.018 to 0.012 % at
+    * tt. Drift of the held current moves the slope by under 0.0001 %, the settling error,
+    * alike for equal packets, by under 0.005 %, and the kick residue, whose sign follows
+    * the decision, by 0.006 % (strobe idle against firing at tt)
     let states = vector(21) * 0
     let packets = vector(21) * 0
     let k = 0

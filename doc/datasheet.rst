@@ -203,6 +203,14 @@ layout (capacitance only), and the rest is schematic.
      - 0.1 %
      - 0.021 %
      - ss_cold
+   * - integrator state gain a cycle
+     - ±0.1 %
+     - -0.073 %
+     - ss_cold
+   * - differential leakage into sp and sn, and into intp and intn
+     - 0.2 pA
+     - 1 fA, 1 fA
+     - ss_cold
    * - integrator phase margin, differential and common mode
      - 60°, 45°
      - 98°, 81°
@@ -239,6 +247,14 @@ layout (capacitance only), and the rest is schematic.
      - 200 nA
      - 95 nA
      - ff_hot
+
+The state gain and the leakage rows come from `signoff sim` of the settle
+bench on commit 73f006a at each corner (schematic, extracted fe), not from that
+sign-off run. The state gain is the slope of equal VBE packets, at the normal
+clock timing with the comparator firing, against the state they start from
+(about -0.24 to +0.28 V). It is -0.032 % at tt and +0.038 % at ff_hot, and the
+fit's standard error is 0.014 to 0.028 %. The leakage is read as drift on 1 pF
+to about 0.3 fA, sp and sn in a held phi2, intp and intn in a held phi1.
 
 The idle current is 44 nA at tt and 39 nA at ss_cold. At ff_hot the analog
 part draws 65 nA and the controller's gates, simulated on the kit's

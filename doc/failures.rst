@@ -593,3 +593,110 @@ gives no value as an error rather than as the row failing, so the fault is
 not caught. It stays listed as a miss. A second fault, phi2e taken from the
 clock generator's first delay tap, moves a figure that the sign-off reads
 and fails clkgen_order.
+
+Integrator state gain
+---------------------
+
+When phi2e opens the C_int switches, each leaves part of its channel charge on
+its floating plate (intn, intp), and that charge follows the plate's voltage, so
+the state grows by a fraction ε of itself every cycle. The settle bench now
+measures ε from VBE packets at the normal clock timing, with the comparator
+firing on the plates, as the slope of each packet's step against the state it
+starts from (states from about -0.24 to +0.28 V). On the first cut it read
++0.74 % at tt, +0.59 % at ss_cold and +0.91 % at ff_hot (`signoff sim` of the
+settle bench of commit 73f006a with the integrator before that commit,
+schematic, extracted fe).
+
+The cause was found with copies of the tt run, each with one change (plain
+ngspice, not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ε at tt
+   * - none
+     - +0.740 %
+   * - plate-side device of each C_int switch at half width (w = 0.5 µm)
+     - +0.319 %
+   * - 100 fF more wire load on each plate
+     - +0.666 %
+   * - comparator inputs on vcm in place of the plates
+     - +0.771 %
+   * - strobe idle
+     - +0.746 %
+   * - gmin at ngspice's default of 1e-12 S
+     - +0.748 %
+
+Halving the plate-side device removed 0.42 %, so nearly all of that device's
+channel charge lands on the plate and makes ε. The remainder, about -0.1 % by
+extrapolation, was not traced. More capacitance on a plate dilutes the charge,
+and the comparator's gates do the same, so neither the wire load nor the
+comparator's load is a cause. Its kick residue adds -0.006 %.
+
+Each plate now carries a dummy nfet_01v8_lvt of the switch device's full size
+(w = 1 µm, l = 1 µm) with source and drain on the plate and its gate on close_b,
+so it takes up a channel as the switch lets one go. The usual half-size dummy
+assumes that the charge splits evenly, which it does not here. A dummy of
+l = 0.75 µm left +0.16 % at tt. `signoff sim` of the settle bench on commit
+73f006a gives the following (schematic, extracted fe).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ε before
+     - ε after
+     - Fit error after
+     - Settling error after
+   * - tt
+     - +0.740 %
+     - -0.032 %
+     - 0.016 %
+     - 0.0056 %
+   * - ss_cold
+     - +0.589 %
+     - -0.073 %
+     - 0.028 %
+     - 0.021 %
+   * - ff_hot
+     - +0.913 %
+     - +0.038 %
+     - 0.014 %
+     - 0.0064 %
+
+The own row state_gain holds ε within ±0.1 % at every corner. ota_loop at tt
+gives 100.1° and 82.4° of phase margin before and after, and ota_offset no
+change.
+
+Four traps of the measurement were met on the way.
+
+- The first version of the deck read +0.29 to +0.31 % at tt. Without
+  event-driven elements in the deck, ngspice crossed the gate edge that opens
+  C_int in one 2.5 ns step, with trapezoidal ringing after it, and split the
+  channel charge wrongly. The same deck with XSPICE elements, or with
+  reltol = 1e-4, takes steps of about 50 ps over that edge and gives +0.73 to
+  +0.75 %, which agrees with the whole-sensor fits of the design review. The
+  deck's other figures moved with it. At tt, on the first cut, the kick residue
+  fell from 0.008 to 0.005 % and the settling error from 0.009 to 0.006 %.
+- A fixed bs pattern drove the state to +0.80 V at ff_hot and into the OTA's
+  limit at ss_cold, because the VBE and ΔVBE packets change in opposite
+  directions with temperature. bs of those cycles now follows the state with
+  hysteresis at ±0.25 V.
+- Over a range of ±0.5 V the OTA's output common mode rose by up to 120 mV at
+  the ends, and e_l, which follows sp through the DAC capacitors, varied by
+  1.9 mV from cycle to cycle at the end of phi1. Each packet then depended on
+  the states before it. The range is now ±0.25 V and only VBE packets that
+  follow a VBE packet are fitted. The fit's standard error, which the bench
+  prints, is 0.013 to 0.033 %, and reltol = 1e-4 lowers it only from 0.018 to
+  0.012 % at tt.
+- ngspice's gmin of 1e-12 S across the plate-side junction alone read as 70 to
+  116 fA of plate leakage at tt. The deck sets gmin to 1e-15 S.
+
+The settle bench's leakage figure covered only sp and sn. It now also holds
+phi1 of its last cycle for 375 µs, in which intp and intn float while the OTA
+holds sp and sn, and prints the plates' differential drift on 1 pF as
+plate_leak_fa, beside leak_fa (sp and sn) and their sum island_leak_fa. The
+drift of a plate against sp or sn reaches the output one to one when phi2e
+closes. Both figures read to about 0.3 fA. At ff_hot they are -0.03 and -0.33 fA
+before the dummies and the same after, against the 0.2 pA allotted.
