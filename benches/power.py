@@ -203,7 +203,6 @@ x1 vdd 0 clk rst_n en 0 0 0 0 0 0 0 0
 {NODESETS}
 .control
 set num_threads=1
-set xtrtol=2
 save i(vsupply) v(x1.ckc) v(x1.d) {' '.join(f'v({_sensor_node(name)})' for name in CONTROLS)}
 tran 0.5u {stop:g} 0 1u
 rusage all

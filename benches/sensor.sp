@@ -8,11 +8,6 @@ bhatherm whole sensor, warm-up and 128 modulator cycles
 
 .control
 set num_threads=1
-* ngspice cuts trtol from 7 to 1 in any circuit with xspice elements, which the
-* controller's gates are. 2 kept the bitstream of a run at 1 over 34 cycles at
-* ss_cold and ff_hot, the front end's ratio within 0.003 % and every integrator
-* output within 2.2 mV, at a third fewer timepoints. 3 moved outputs by 5.5 mV.
-set xtrtol=2
 save v(clk) v(x1.phi1) v(x1.phi2) v(x1.phi2e) v(x1.ckc) v(x1.xfe.swap) v(bs)
 + v(x1.strobe) v(x1.intp) v(x1.intn)
 + v(x1.run) v(x1.int_rst) v(x1.e_l) v(x1.e_r) v(x1.outp) v(x1.outn)

@@ -7,7 +7,8 @@ table keeps the failing case, its severity, the fix taken and the test or run
 that covers it. A finding whose test is not built yet names the open item in
 the pending list that holds it. Findings R1 to R12 come from the first
 review, S1 and S2 from a second reading of the plan and the specification,
-and T1 to T5 from a review of the revised plan against the first circuit.
+T1 to T5 from a review of the revised plan against the first circuit, and U1
+to U6 from a review of the built sensor after its front-end core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +189,61 @@ and T1 to T5 from a review of the revised plan against the first circuit.
      - minor
      - The passive bootstrap of T3 has no boosted gate.
      - supply_shift at every corner
+   * - U1
+     - When phi2e opens the C_int switches, the plate-side device leaves its
+       channel charge on the floating plate, and that charge follows the
+       plate's voltage. The state grew by +0.69 to +0.88 % a cycle in
+       whole-sensor runs, about +3.7 counts at 85 °C over a conversion.
+     - serious
+     - Runs with one cause changed at a time showed the channel charge, and
+       nearly all of it lands on the plate. A full-size dummy on each plate,
+       gated by the complement, cancels it (Design failures, Integrator
+       state gain).
+     - the own row state_gain (at most 0.1 % either way) from the settle
+       bench at every corner, and the model's trimmed_error once the model
+       takes the state gain (pending: model)
+   * - U2
+     - pd followed en only at a ckc edge, so a host that stopped clk with en
+       low left the units on and vg leaking, tens of µA against 200 nA.
+     - serious
+     - en low clears one flip-flop at once, which raises pd and holds the
+       rest of the controller in reset. Only that flip-flop is released by
+       ckc.
+     - idle_current at every corner with clk running and with clk stopped
+       10 µs after en falls, the controller testbench's case of en low with
+       no ckc, and the XSPICE netlist test of the same sequence
+   * - U3
+     - A whole-sensor clock cost 12 to 15 s of CPU, and CI ran close to its
+       120 minutes.
+     - serious
+     - Fine timepoints only from the first delay ramp to the comparator's
+       reset in run cycles, keyed by bench-side XSPICE elements that load no
+       node. Looser tolerances and xtrtol were tried and not kept (Design
+       failures, Cost of a whole-sensor clock).
+     - the CPU seconds, timepoints and iterations a clock that every
+       whole-sensor run prints, decisions_convert, decisions_sensor and the
+       gap-order rows at 0, and the wall and CPU minutes that CI prints
+   * - U4
+     - signoff/fe.toml judges hold_droop and supply_shift on the schematic
+       while fe_amp and fe_route are not drawn, and their pending rows
+       blamed the tool.
+     - serious
+     - The pending rows say plainly that those two cells are not drawn. The
+       same rows in signoff/bhatherm.toml run on the extracted core.
+     - hold_droop and supply_shift in signoff/fe.toml once fe_amp and
+       fe_route are drawn (pending: fe:spec:hold_droop, fe:spec:supply_shift)
+   * - U5
+     - The OTA loop bench fed the emitters and the bias from ideal sources,
+       and its phi2 states sat on summing nodes that a dc solution left near
+       0 V.
+     - minor
+     - The integrator is fed by the front end and the bias block after a
+       pre-charge transient, whose held states are tied in for the ac runs.
+     - ota_stability and cmfb_stability at every corner
+   * - U6
+     - The settle bench's leakage covered only the summing nodes, not the
+       C_int plates, which float more than half of each clock.
+     - minor
+     - The settle bench also holds phi1 and reads the drift of intp and intn.
+     - the settle bench's printed leak_fa, plate_leak_fa and island_leak_fa
+       at every corner

@@ -430,12 +430,12 @@ had left a clock above the 5 s then aimed at.
 The forced window was later widened to 60 to 400 ns after every rising edge
 (Decisions lost at ss and 85 °C) and cost 1890 timepoints a clock. It was
 then replaced by timepoints keyed to the comparator's decision. The steps
-below were timed on a 30-clock convert deck at tt (20 warm-up clocks and 7
-modulator cycles) and, where a corner is named, on 60-clock decks at ss_cold
-and ff_hot (34 modulator cycles), all on the schematic with the extracted
-core fe. Four to nine simulations shared the eight cores, so CPU seconds
-compare only within one batch, while timepoints and iterations do not depend
-on the load. Wrong decisions were counted by benches/whole_sensor.py.
+below were timed on 30-clock convert decks at tt (20 warm-up clocks and 7
+modulator cycles) and, where a corner is named, on 60-clock decks (34
+modulator cycles), all on the schematic with the extracted core fe. Four to
+nine simulations shared the eight cores, so CPU seconds compare only within
+one batch, while timepoints and iterations do not depend on the load. Wrong
+decisions were counted by benches/whole_sensor.py.
 
 .. list-table::
    :header-rows: 1
@@ -481,11 +481,18 @@ on the load. Wrong decisions were counted by benches/whole_sensor.py.
      - 674
      - 3.9
      - 0 of 7
-   * - the same, xtrtol = 2 (taken)
+   * - the same, xtrtol = 2
      - 4.1 s
      - 321
      - 4.6
-     - 0 of 7, 0 of 34 at ss_cold and ff_hot
+     - 0 of 7, 0 of 34 at ss_cold and ff_hot, 3 of 384 in 163-clock sensor
+       runs at tt
+   * - every 2 ns from the ramp at 1.0 V until decided, then every 6 ns
+       until the latch is reset (taken), 60 clocks
+     - 5.7 s alone, 6.6 s with six other runs
+     - 552
+     - 4.4
+     - 0 of 34 at tt, ss_cold and ff_hot, 0 of 65 at tt and 85 °C
 
 ngspice sets trtol to 1 in any circuit that holds XSPICE elements, and the
 controller's gates are such elements. Only the control variable xtrtol
@@ -497,28 +504,54 @@ Keyed to the comparator's fire signal, the window opened only once a
 timepoint had passed the strobe's edge. With xtrtol = 7 that step was 9 ns,
 and the StrongARM decided inputs of 16 to 157 mV wrongly because the pair's
 steering was lost inside it. The window now opens when the clock
-generator's first delay ramp falls through 1.3 V, 20 to 35 ns ahead of the
-strobe. The adc bridges first had a 10 mV band between their 0 and 1 levels.
-A ramp sample inside the band made the window unknown, the ring of ticks
-then stayed unknown through the strobe, and in a run at ss_cold 19 of 34
-cycles had no fine steps and one decided wrongly. The bridges now switch at
-one level.
+generator's first delay ramp falls through 1.0 V, ahead of the strobe. The
+adc bridges first had a 10 mV band between their 0 and 1 levels. A ramp
+sample inside the band made the window unknown, the ring of ticks then
+stayed unknown through the strobe, and in a run at ss_cold 19 of 34 cycles
+had no fine steps and one decided wrongly. The bridges now switch at one
+level.
+
+A window that closed once the latch had decided let the steps grow to
+several ns before the strobe ended. The 163-clock sensor runs at tt with
+xtrtol = 2 took 3 wrong decisions of 384, with 37 to 103 mV on the plates,
+and a 94-clock run at tt and 85 °C with the default trtol took 1 of 65, with
+153 mV. Read step by step, the one at 85 °C with 37 mV and the one of the 94-clock
+run show a latch that had decided correctly and flipped within one step as
+the strobe fell, and d followed it. The capture
+window meant to keep the reset away from d was still at 0.64 to 0.82 V when
+the strobe ended in the 60-clock runs at all three corners and at tt and
+85 °C, where its nand3 gates are not yet closed, so a wrong step in the
+reset reaches d. In steps of at most 0.8 ns the reset pulls both outputs
+down and d holds. The window now runs on with a breakpoint every 6 ns until
+the strobe has ended and the latch is reset, and the 94-clock run at tt and
+85 °C then decides every cycle correctly, with the default trtol and with
+xtrtol = 2.
 
 With the looser chgtol, abstol and vntol, a decided StrongARM at ff_hot
-flipped to its other state within one 0.35 ns step that followed an 8.5 ns
-step, 156 ns after the rising edge, while the capture window was still open,
-and d followed it. The StrongARM holds itself by feedback during the strobe
-and the SR latch always does, so those tolerances are not used. method =
-gear cost more timepoints, and itl4 = 30 changed nothing, because no
-timepoint reached the iteration limit.
+flipped in the same way, within one 0.35 ns step that followed an 8.5 ns
+step. The StrongARM holds itself by feedback during the strobe and the SR
+latch always does, so those tolerances are not used. method = gear cost
+more timepoints, and itl4 = 30 changed nothing, because no timepoint
+reached the iteration limit.
 
-With xtrtol = 2 the bitstream of every run matched a run at 1 over the same
-clocks, the front end's ratio moved by at most 0.003 % and each cycle's
-integrator output by at most 2.2 mV (1.6 % of a ΔVBE step). With 3 the
-outputs moved by up to 5.3 mV at ff_hot, so 2 is taken.
+xtrtol = 2 matched the default trtol over 34 cycles at ss_cold and ff_hot
+(the same bitstream, the front end's ratio within 0.003 %, each integrator
+output within 2.2 mV). In the 163-clock sensor runs, however, it stepped
+over phi2's rising edge and the swap in one 29 ns step at ss_cold and
+-15 °C, which the gap-order count took as a swap ahead of phi2, and in the
+60-clock run at ff_hot the state gain fitted over consecutive cycles read
++1.01 ± 0.06 % against +0.87 ± 0.05 % with the default trtol (circuit
+before the dummy switches on the C_int plates). xtrtol = 3 moved outputs by
+up to 5.3 mV. The decks therefore keep ngspice's default, and a
+whole-sensor clock costs about 5.7 s of CPU alone, 6 to 7 s with the
+machine full, above the 3 s aimed at. With the dummy switches, the state
+gain fitted over 30 consecutive cycles of the 60-clock runs is +0.011,
++0.018 and +0.007 % at tt, ss_cold and ff_hot (standard error 0.012 to
+0.026 %).
 
-A conversion clock of the deck as taken falls into these events at tt, from
-ngspice's rusage read at stops placed at each event over 8 clocks:
+A conversion clock falls into these events at tt, from ngspice's rusage
+read at stops placed at each event over 8 clocks of a deck with the window
+up to the decision and xtrtol = 2:
 
 .. list-table::
    :header-rows: 1
@@ -554,17 +587,19 @@ ngspice's rusage read at stops placed at each event over 8 clocks:
      - 42
      - 136
 
-Timepoints tried include the rejected ones. Taking the node with the
-largest change of slope at each accepted timepoint, the clock generator's
-delay stages set about 40 % of the timepoints (most at the first stage's
-floating pmos source and at the last two stages), the comparator 16 %, the
-DAC's switch drivers 13 %, the integrator's switch drivers 13 % and the
-front end's route logic 7 %. The warm-up clocks, with no strobe, cost 230
-timepoints, much like the rest of a conversion clock. The warm-up already
-starts from node sets near the pre-charge state and the operating point
-takes under 1 s, so starting it nearer its settled state would save
-nothing. The clock generator's delay stages are the next lever if a clock
-must cost less.
+Timepoints tried include the rejected ones, about a quarter of them.
+Taking the node with the largest change of slope at each accepted
+timepoint, the clock generator's delay stages set about 40 % of the
+timepoints (most at the first stage's floating pmos source and at the last
+two stages), the comparator 16 %, the DAC's switch drivers 13 %, the
+integrator's switch drivers 13 % and the front end's route logic 7 %. The
+same events with the default trtol cost 771 timepoints tried and 3419
+iterations a clock. Warm-up clocks, with no strobe, cost about 450
+timepoints with the default trtol, like the rest of a conversion clock. The
+warm-up already starts from node sets near the pre-charge state and the
+operating point takes under 1 s, so starting it nearer its settled state
+saves nothing. The clock generator's slow delay ramps are the next lever if
+a clock must cost less.
 
 Hold switch on the substrate
 ----------------------------
