@@ -50,9 +50,10 @@ xrx_b xb fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 * a floating tail kept a level set by earlier inputs and the pair then lagged the latch
 xrt tail fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* capture window, open for about 80 ns from the strobe, longer than the slowest
-* decision (58 ns at ss_cold with 5 mV at a 1.1 V common mode). The latch's reset
-* at the end of the strobe then cannot reach d.
+* capture window, a ramp that starts with the strobe and must outlast the slowest
+* decision (58 ns at ss_cold with 5 mV at a 1.1 V common mode). It is still at 0.64
+* to 0.82 V when the strobe ends, so its nand3 gates are not fully closed during
+* the latch's reset.
 xfire fire_b fire vdd vss comparator_inv
 xwup window fire vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xwdown foot fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

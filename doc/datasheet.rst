@@ -148,7 +148,8 @@ In pre-charge the single unit current I_B flows through R_BIAS into Q_L, and
 seven units flow into Q_R. The loop amplifier drives the unit gates until
 n_l equals e_r, which sets I_B·R_BIAS = VT·ln 7. R_BIAS is four strips of
 res_xhigh_po, about 1.0 MΩ, so I_B is about 50 nA at 25 °C (50.97 nA held at
-tt in the startup bench of the sign-off run of commit 9f708f8, extracted fe). The original design used 5 nA and 10 MΩ. A
+tt in the startup bench of the sign-off run of commit af20232, extracted fe).
+The original design used 5 nA and 10 MΩ. A
 tenfold current was chosen because the emitter of the single-unit branch
 must charge about 1.5 pF of DAC capacitance through r_e = VT/I_B. At 50 nA,
 r_e is about 0.5 MΩ and τ about 0.75 µs, so a 25 µs phase is more than 30 τ.
@@ -179,7 +180,7 @@ capacitor, so S_h closes from the first pre-charge after power-up.
 Characteristics
 ---------------
 
-All figures come from the sign-off run of commit 9f708f8 (``signoff run
+All figures come from the sign-off run of commit af20232 (``signoff run
 signoff/bhatherm.toml``, as CI runs it), worst case over the corners tt
 (1.8 V, 25 °C), ss_cold (1.62 V, -15 °C, res and cap high) and ff_hot
 (1.98 V, 85 °C, res and cap low). The front end's core is the extracted
@@ -220,9 +221,9 @@ layout (capacitance only), and the rest is schematic.
      - 0.2 pA
      - 1 fA, 1 fA
      - ss_cold
-   * - integrator phase margin, differential and common mode
+   * - integrator phase margin, differential and common mode, fed by the front end
      - 60°, 45°
-     - 98°, 81°
+     - 99°, 80°
      - ff_hot
    * - bias loop phase margin
      - 45°
@@ -238,7 +239,7 @@ layout (capacitance only), and the rest is schematic.
      - tt
    * - ones-count error of the whole sensor, 128 cycles at -15, 25, 85 °C
      - 2 counts
-     - 0.17 counts
+     - 0.18 counts
      - tt, -15 °C
    * - total power at 1.8 V, 25 °C
      - 4 µW
@@ -252,25 +253,24 @@ layout (capacitance only), and the rest is schematic.
      - 0.5 %
      - 0.21 %
      - ss_cold
-   * - supply current with en low, clock running, controller included
+   * - supply current with en low, clock running or stopped, controller included
      - 200 nA
-     - 95 nA
+     - 98 nA
      - ff_hot
 
-The state gain and the leakage rows come from `signoff sim` of the settle
-bench on commit 73f006a at each corner (schematic, extracted fe), not from that
-sign-off run. The state gain is the slope of equal VBE packets, at the normal
+The state gain and the leakage rows come from the settle bench of the same
+run. The state gain is the slope of equal VBE packets, at the normal
 clock timing with the comparator firing, against the state they start from
 (about -0.24 to +0.28 V). It is -0.032 % at tt and +0.038 % at ff_hot, and the
 fit's standard error is 0.014 to 0.028 %. The leakage is read as drift on 1 pF
-to about 0.3 fA, sp and sn in a held phi2, intp and intn in a held phi1.
+to about 1 fA, sp and sn in a held phi2, intp and intn in a held phi1.
 
 The idle bench runs the whole sensor with en low twice, once with clk running
 and once with clk stopped 10 µs after en falls, and its row takes the larger
 current. The controller's gates are simulated on the kit's transistors with
 en low and ckc stopped, and their current is added to both cases. The table
-gives `signoff sim` of the idle bench at each corner on the controller whose
-en acts without a clock (schematic of every block but fe, extracted fe).
+gives the idle bench of the same run (schematic of every block but fe,
+extracted fe).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ en acts without a clock (schematic of every block but fe, extracted fe).
      - 3.8 nA
      - 2.3 nA
    * - ff_hot
-     - 96.8 nA
+     - 98.3 nA
      - 35.7 nA
      - 31.6 nA
 

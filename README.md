@@ -17,7 +17,7 @@ bhatherm is an on-die temperature sensor IP for SKY130. It reads the die tempera
 
 ## Results
 
-Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone of commit 9f708f8, 80 minutes of wall time on 8 cores, with other simulations sharing the machine for its first 15 minutes; a second run of commit 438b209 took 83 minutes alone). The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
+Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (`.ci/run` on a clean clone of commit af20232 beside the shared files, with an empty HOME and nothing else running on the machine: 2604 s of wall time on 8 cores and 285 CPU-minutes of its test command). Only comments and documents changed after that commit. The front end's drawn core fe is simulated from its extracted layout (capacitance only) in every row that holds it. The other blocks are schematics with estimated wire loads. The model is not built yet. The worst case over the corners tt, ss_cold and ff_hot is given.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -26,34 +26,34 @@ Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (
 | DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.016 % | tt, seed 20 | met (extracted fe) |
 | shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 11 mK | tt | met (extracted fe) |
 | integrator settling error, comparator kick residue included | ≤ 0.1 % | 0.021 % | ss_cold | met (schematic, extracted fe) |
-| integrator phase margin, differential / common mode | ≥ 60° / ≥ 45° | 98° / 81° | ff_hot | met (schematic) |
+| integrator phase margin, differential / common mode, real front end as source | ≥ 60° / ≥ 45° | 99° / 80° | ff_hot | met (schematic, extracted fe) |
 | bias loop phase margin | ≥ 45° | 85° | tt | met (extracted fe) |
 | bias loop start-up, through the controller's reset and after en | ≤ 1000 µs | 62 µs | ss_cold | met (extracted fe) |
 | whole sensor, ones-count error, 256 clocks at tt | ≤ 2 counts | 0.097 counts | tt | met (extracted fe) |
-| whole sensor, ones-count error, 128 cycles at -15, 25 and 85 °C | ≤ 2 counts | 0.17 counts | tt, -15 °C | met (extracted fe) |
+| whole sensor, ones-count error, 128 cycles at -15, 25 and 85 °C | ≤ 2 counts | 0.18 counts | tt, -15 °C | met (extracted fe) |
 | total power at 1.8 V, 25 °C (analog 1.87 µW, controller on the kit's cells 0.042 µW) | ≤ 4 µW | 1.91 µW | tt | met (extracted fe) |
 | error after trim, resolution, model agreement | | not measured | | open, model not built |
 | controller bench, reset test, flow | | not measured | | open |
 
-The front end's own configuration, signoff/fe.toml, finds no DRC error in the kit's KLayout deck or in Magic and an LVS match of its 40 devices, extracts 753 fF of wiring, and catches its planted layout fault with LVS. It judges hold_droop and supply_shift on the schematic, because their benches also hold the schematic leaves fe_amp and fe_route, so those two stay open there with a reason that starts with 'tool:'.
+The front end's own configuration, signoff/fe.toml, finds no DRC error in the kit's KLayout deck or in Magic and an LVS match of its 40 devices, and catches its planted layout fault with LVS. It judges hold_droop and supply_shift on the schematic, because their benches also hold fe_amp and fe_route, which are not drawn yet, so those two stay open there.
 
-The project's own rows are met at every corner in the same run. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the held current after each in-conversion pre-charge (worst 0.21 % at ss_cold against 0.5 %), the idle current with en low, the controller's gates included (worst 95 nA at ff_hot against 200 nA), and the gap order of bs and swap and the wrong decisions of every whole-sensor run (none). One planted circuit fault makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held.
+The project's own rows are met at every corner in the same run. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the held current after each in-conversion pre-charge (worst 0.21 % at ss_cold against 0.5 %), the integrator's state gain a cycle (-0.032, -0.073 and +0.038 % at tt, ss_cold and ff_hot against ±0.1 %, from the settle bench), the idle current with en low (worst 98 nA at ff_hot against 200 nA, the larger of clk running and clk stopped 10 µs after en fell, the controller's gates included), and the gap order of bs and swap and the wrong decisions of every whole-sensor run (none). The settle bench reads the leakage of both sides of the floating island (sp and sn, intp and intn) as below 1 fA at every corner. One planted circuit fault makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held, on the circuits before the dummy switches on the C_int plates and the new controller reset.
 
 ### Whole-sensor runs
 
-The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepted timepoints and Newton iterations a clock from ngspice's rusage. These figures gate nothing.
+The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepted timepoints and Newton iterations a clock from ngspice's rusage. These figures gate nothing. The run of af20232 above, with eight simulations at a time on eight cores, gave:
 
 | run | clocks | CPU a clock | timepoints a clock | iterations a point |
 |---|---|---|---|---|
-| convert, tt | 277 | 13.6 s | 1934 | 2.8 |
-| sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 11.8 to 14.6 s | 1921 to 1961 | 2.8 |
-| power, whole sensor | 41 | 12.5 s | | |
+| convert, tt | 277 | 6.5 s | 600 | 4.4 |
+| sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 5.7 to 6.9 s | 534 to 664 | 4.2 to 4.5 |
+| power, whole sensor | 41 | 5.3 s | | |
 
-The figures were taken with eight or more runs at a time on eight cores. A second clean-clone run of the same circuits (commit 438b209, 4993 s of wall time, nothing else on the machine) gave 13.4 to 14.7 s a clock. The previous circuits cost about 10 s a clock in CI, with the same timepoints and iterations a clock, and the cause of the rise was not traced. A 30-clock convert run with a lighter load cost 6.9 s a clock before the forced timepoints were extended to 400 ns. Three recorded steps (Design failures, section Cost of a whole-sensor clock) leave a clock above the 5 s aimed at. The main cost is the forced 1 ns timepoints from 60 to 400 ns after each clock edge, which correct comparator decisions need at every corner and temperature, so the whole-sensor benches carry the minutes they need and CI takes 65 to 85 minutes.
+Averaged over those runs a clock costs 6.3 s, against 12 to 15 s before, and a 30-clock convert run at tt alone cost 5.5 s. The comparator gets fine timepoints only from the clock generator's first delay ramp to the latch's reset in run cycles, keyed by bench-side XSPICE elements (benches/decision_steps.spice) that load no node of the sensor. The budget of 6 s a clock is missed by about 5 % in CI. Three recorded attempts to go lower (looser chgtol, abstol and vntol; xtrtol of 2 and 3; fine timepoints that stop once the latch has decided) each cost a wrong decision or moved a figure, and are written up in Design failures, section Cost of a whole-sensor clock, with where the remaining timepoints go. The clock generator's slow delay ramps set about 40 % of them.
 
 ## Use
 
-The whole sensor converting at the typical corner, on transistors, with the controller synthesised into XSPICE gates (about 45 minutes on one core):
+The whole sensor converting at the typical corner, on transistors, with the controller synthesised into XSPICE gates (about 25 minutes on one core):
 
     make convert
 
