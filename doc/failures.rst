@@ -766,7 +766,12 @@ the same circuits (extracted fe, the rest schematic), with the plates saved,
 reproduced those two cycles. The plates sat 5.0 to 5.2 mV above the output
 in every cycle printed, with either sign of the output, and those two cycles
 had -0.58 and -0.26 mV on the plates. The cause of that shift was not
-traced. Decisions on less than 5 mV at the plates are not judged, which is
+traced then. With the dummy switches that cancel the plate switches'
+channel charge (Integrator state gain), the plates sat within -3.4 to
++2.4 mV of the output (mean -0.2 mV) over the 113 pairs of consecutive
+modulator cycles of the sensor run at ff_hot and 85 °C in the sign-off run
+of commit af20232, so that charge was most likely the shift.
+Decisions on less than 5 mV at the plates are not judged, which is
 14 times the comparator's offset without mismatch (0.35 mV). The recount of
 that rerun gives no wrong decision, and so does every sensor run of the
 sign-off run of commit 9f708f8.
