@@ -515,17 +515,16 @@ A window that closed once the latch had decided let the steps grow to
 several ns before the strobe ended. The 163-clock sensor runs at tt with
 xtrtol = 2 took 3 wrong decisions of 384, with 37 to 103 mV on the plates,
 and a 94-clock run at tt and 85 °C with the default trtol took 1 of 65, with
-153 mV. Read step by step, the one at 85 °C with 37 mV and the one of the 94-clock
-run show a latch that had decided correctly and flipped within one step as
-the strobe fell, and d followed it. The capture
-window meant to keep the reset away from d was still at 0.64 to 0.82 V when
-the strobe ended in the 60-clock runs at all three corners and at tt and
-85 °C, where its nand3 gates are not yet closed, so a wrong step in the
-reset reaches d. In steps of at most 0.8 ns the reset pulls both outputs
-down and d holds. The window now runs on with a breakpoint every 6 ns until
-the strobe has ended and the latch is reset, and the 94-clock run at tt and
-85 °C then decides every cycle correctly, with the default trtol and with
-xtrtol = 2.
+153 mV. Read step by step, the one at 85 °C with 37 mV and the one of the
+94-clock run show a latch that had decided correctly and flipped within one
+step as the strobe fell, and d followed it. The capture window meant to keep
+the reset away from d was still at 0.64 to 0.82 V when the strobe ended in
+the 60-clock runs at all three corners and at tt and 85 °C, where its nand3
+gates are not yet closed, so a wrong step in the reset reaches d. In steps
+of at most 0.8 ns the reset pulls both outputs down and d holds. The window
+now runs on with a breakpoint every 6 ns until the strobe has ended and the
+latch is reset, and the 94-clock run at tt and 85 °C then decides every
+cycle correctly, with the default trtol and with xtrtol = 2.
 
 With the looser chgtol, abstol and vntol, a decided StrongARM at ff_hot
 flipped in the same way, within one 0.35 ns step that followed an 8.5 ns

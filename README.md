@@ -49,7 +49,7 @@ The whole-sensor benches run in CI's sign-off. Each prints the CPU time, accepte
 | sensor, nine runs (three corners at -15, 25 and 85 °C) | 163 | 5.7 to 6.9 s | 534 to 664 | 4.2 to 4.5 |
 | power, whole sensor | 41 | 5.3 s | | |
 
-Averaged over those runs a clock costs 6.3 s, against 12 to 15 s before, and a 30-clock convert run at tt alone cost 5.5 s. The comparator gets fine timepoints only from the clock generator's first delay ramp to the latch's reset in run cycles, keyed by bench-side XSPICE elements (benches/decision_steps.spice) that load no node of the sensor. The budget of 6 s a clock is missed by about 5 % in CI. Three recorded attempts to go lower (looser chgtol, abstol and vntol; xtrtol of 2 and 3; fine timepoints that stop once the latch has decided) each cost a wrong decision or moved a figure, and are written up in Design failures, section Cost of a whole-sensor clock, with where the remaining timepoints go. The clock generator's slow delay ramps set about 40 % of them.
+Averaged over those runs a clock costs 6.3 s, against 12 to 15 s before, and the convert deck cut to 30 clocks, run alone at tt by `signoff sim` on the circuits of af20232 (schematic, extracted fe), cost 5.5 s. The comparator gets fine timepoints only from the clock generator's first delay ramp to the latch's reset in run cycles, keyed by bench-side XSPICE elements (benches/decision_steps.spice) that load no node of the sensor. The budget of 6 s a clock is missed by about 5 % in CI. Three recorded attempts to go lower (looser chgtol, abstol and vntol; xtrtol of 2 and 3; fine timepoints that stop once the latch has decided) each cost a wrong decision or moved a figure, and are written up in Design failures, section Cost of a whole-sensor clock, with where the remaining timepoints go. The clock generator's slow delay ramps set about 40 % of them.
 
 ## Use
 
