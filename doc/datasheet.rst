@@ -4,11 +4,11 @@ bhatherm datasheet
 bhatherm is an on-die temperature sensor for SKY130. Two pnp_05v5 transistors
 are biased at a 1:7 current ratio by a dual-mode front end, and a first-order
 charge-balancing ΔΣ modulator converts μ = αΔVBE / (VBE + αΔVBE) into a
-ones-count over a conversion of 4096 clocks. The reading is T = A·μ + B with one
-offset trim at 25 °C. The front end follows "A 210nW BJT-based Temperature
-Sensor with an Inaccuracy of ±0.15 °C (3σ) from −15 °C to 85 °C" (Someya et
-al., Symposium on VLSI Technology and Circuits, 2022), section Proposed
-Design: one reconfigurable circuit first runs as a PTAT bias loop and samples
+ones-count over a conversion of 4096 clocks. The host reads T = A·μ + B from
+dout, with one offset trim at 25 °C (section Reading). The front end follows
+"A 210nW BJT-based Temperature Sensor with an Inaccuracy of ±0.15 °C (3σ) from
+−15 °C to 85 °C" (Someya et al., Symposium on VLSI Technology and Circuits,
+2022), section Proposed Design: one reconfigurable circuit first runs as a PTAT bias loop and samples
 its gate voltage on a capacitor, then becomes the BJT core that makes VBE and
 ΔVBE from the held currents.
 
@@ -92,6 +92,37 @@ For bs = 0 the front end swaps its currents while phi2 is high. e_r steps down
 and e_l up by ΔVBE, and the 27 unit capacitors on each side move
 2·27·C_u·ΔVBE into the integrator. For bs = 1 the two VBE units on each side
 move −2·2·C_u·VBE, with VBE that of Q_L at the single unit current. α = 27/2.
+
+Reading
+-------
+
+The controller counts the ones of bs over the 3686 modulator cycles of a
+conversion, and the pre-charge clocks carry no decision. dout is that count
+plus the signed trim code, saturated to 0 to 4095, so each step of trim moves
+dout by one count. The host forms the reading as
+
+::
+
+    μ = dout / 3686
+    T = A·μ + B,  A = 589.9 K,  B = -287.7 °C
+
+One count is A / 3686, or 160 mK. The trim is set once, at a known 25 °C.
+With trim = 0 the host reads dout there and sets
+
+::
+
+    trim = round(3686·(25 °C − B) / A) − dout
+
+which must lie within -128 to 127.
+
+A and B are the straight line through the front end's own μ at -15 and 85 °C
+at tt. The sensor bench reads that μ from the VBE and ΔVBE packets on e_l and
+e_r as 0.46231, 0.53002 and 0.63183 at -15, 25 and 85 °C (``signoff sim
+signoff/bhatherm.toml sensor --corner tt`` on the circuits of commit dce9346,
+extracted fe, the other blocks schematic). At 25 °C that line reads 59 mK
+low, so after the trim tt reads 59 mK high at -15 and 85 °C. A and B at
+the other corners, and the error after trim, come from the model, which is not
+built yet.
 
 Controller
 ----------
@@ -205,9 +236,9 @@ layout (capacitance only), and the rest is schematic.
      - 0.05 %
      - 0.016 %
      - tt
-   * - front-end shift under 50 mV of 1 MHz supply ripple
+   * - front-end shift under 50 mV of 1 MHz supply ripple (stretch)
      - 100 mK
-     - 11 mK
+     - not met with the ripple locked to the clock
      - tt
    * - integrator settling error at phi2e, comparator kick included
      - 0.1 %
@@ -253,10 +284,20 @@ layout (capacitance only), and the rest is schematic.
      - 0.5 %
      - 0.21 %
      - ss_cold
-   * - supply current with en low, clock running or stopped, controller included
+   * - supply current with en low, clock running or stopped, controller's gates
+       included with ckc stopped (with the clock running, the controller's clock
+       load is left out)
      - 200 nA
      - 98 nA
      - ff_hot
+
+The ripple bench's 11 mK is e_l and e_r averaged over two ripple periods
+(22.5 to 24.5 µs into each phase), which the DAC does not see, since it holds
+the emitters of one instant, and with the ripple locked to the clock the
+sampled emitters move by more than the row's 100 mK. A copy of the ripple
+deck that reads them at one instant, 23.6 to 24.35 µs into each phase, gave
+-494 to +515 mK at tt over four places in the ripple period, with the bench's
+575 K a unit of μ (circuits of commit dce9346, extracted fe).
 
 The state gain and the leakage rows come from the settle bench of the same
 run. The state gain is the slope of equal VBE packets, at the normal

@@ -24,7 +24,7 @@ Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (
 | held bias current change, 0.5 ms hold at 85 °C | ≤ 1 % | 0.0072 % | ff_hot | met (extracted fe) |
 | front-end shift over 1.62 to 1.98 V | ≤ 100 mK | 21 mK | ff_hot | met (extracted fe) |
 | DEM-averaged 1:7 ratio error, 20 seeds | ≤ 0.05 % | 0.016 % | tt, seed 20 | met (extracted fe) |
-| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | 11 mK | tt | met (extracted fe) |
+| shift under 50 mV of 1 MHz supply ripple (stretch) | ≤ 100 mK | over 100 mK with e_l and e_r read at one instant, 11 mK averaged over two ripple periods | tt | not met with the ripple locked to the clock (the datasheet, section Characteristics) |
 | integrator settling error, comparator kick residue included | ≤ 0.1 % | 0.021 % | ss_cold | met (schematic, extracted fe) |
 | integrator phase margin, differential / common mode, real front end as source | ≥ 60° / ≥ 45° | 99° / 80° | ff_hot | met (schematic, extracted fe) |
 | bias loop phase margin | ≥ 45° | 85° | tt | met (extracted fe) |
@@ -37,7 +37,7 @@ Figures from `signoff run signoff/bhatherm.toml` as CI ran it on this revision (
 
 The front end's own configuration, signoff/fe.toml, finds no DRC error in the kit's KLayout deck or in Magic and an LVS match of its 40 devices, and catches its planted layout fault with LVS. It judges hold_droop and supply_shift on the schematic, because their benches also hold fe_amp and fe_route, which are not drawn yet, so those two stay open there.
 
-The project's own rows are met at every corner in the same run. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the held current after each in-conversion pre-charge (worst 0.21 % at ss_cold against 0.5 %), the integrator's state gain a cycle (-0.032, -0.073 and +0.038 % at tt, ss_cold and ff_hot against ±0.1 %, from the settle bench), the idle current with en low (worst 98 nA at ff_hot against 200 nA, the larger of clk running and clk stopped 10 µs after en fell, the controller's gates included), and the gap order of bs and swap and the wrong decisions of every whole-sensor run (none). The settle bench reads the leakage of both sides of the floating island (sp and sn, intp and intn) as below 1 fA at every corner. One planted circuit fault makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held, on the circuits before the dummy switches on the C_int plates and the new controller reset.
+The project's own rows are met at every corner in the same run. They cover the clock generator's spacings and edges, the comparator's decisions, its latch and its offset over 20 seeds (worst 7.6 mV at tt against 20 mV), the held current after each in-conversion pre-charge (worst 0.21 % at ss_cold against 0.5 %), the integrator's state gain a cycle (-0.032, -0.073 and +0.038 % at tt, ss_cold and ff_hot against ±0.1 %, from the settle bench), the idle current with en low (worst 98 nA at ff_hot against 200 nA, the larger of clk running and clk stopped 10 µs after en fell, the controller's gates included with ckc stopped, so with the clock running the controller's clock load is left out), and the gap order of bs and swap and the wrong decisions of every whole-sensor run (none). The settle bench reads the leakage of both sides of the floating island (sp and sn, intp and intn) as below 1 fA at every corner. One planted circuit fault makes its bench print no value, so the sign-off does not count it as caught. Every open item is listed with its reason in signoff/pending, which CI prints. The blocks' shortest benches were also run outside CI at four crossed corners (doc/crossed_corners.rst), where every row held, on the circuits before the dummy switches on the C_int plates and the new controller reset.
 
 ### Whole-sensor runs
 
