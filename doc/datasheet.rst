@@ -8,9 +8,9 @@ ones-count over a conversion of 4096 clocks. The host reads T = A·μ + B from
 dout, with one offset trim at 25 °C (section Reading). The front end follows
 "A 210nW BJT-based Temperature Sensor with an Inaccuracy of ±0.15 °C (3σ) from
 −15 °C to 85 °C" (Someya et al., Symposium on VLSI Technology and Circuits,
-2022), section Proposed Design: one reconfigurable circuit first runs as a PTAT bias loop and samples
-its gate voltage on a capacitor, then becomes the BJT core that makes VBE and
-ΔVBE from the held currents.
+2022), section Proposed Design: one reconfigurable circuit first runs as a
+PTAT bias loop and samples its gate voltage on a capacitor, then becomes the
+BJT core that makes VBE and ΔVBE from the held currents.
 
 Every figure below names the run that produced it and whether it comes from
 the schematic, the extracted layout or the model. The front end's core is
@@ -292,10 +292,11 @@ layout (capacitance only), and the rest is schematic.
      - ff_hot
 
 The ripple bench's 11 mK is e_l and e_r averaged over two ripple periods
-(22.5 to 24.5 µs into each phase), which the DAC does not see, since it holds
-the emitters of one instant, and with the ripple locked to the clock the
-sampled emitters move by more than the row's 100 mK. A copy of the ripple
-deck that reads them at one instant, 23.6 to 24.35 µs into each phase, gave
+(22.5 to 24.5 µs into each half of the clock), which the DAC does not see,
+since it holds the emitters of one instant, and with the ripple locked to the
+clock the sampled emitters move by more than the row's 100 mK. A copy of the
+ripple deck that reads them at one instant, 23.6 to 24.35 µs into each half of
+the clock, gave
 -494 to +515 mK at tt over four places in the ripple period, with the bench's
 575 K a unit of μ (circuits of commit dce9346, extracted fe).
 

@@ -8,7 +8,7 @@ that covers it. A finding whose test is not built yet names the open item in
 the pending list that holds it. Findings R1 to R12 come from the first
 review, S1 and S2 from a second reading of the plan and the specification,
 T1 to T5 from a review of the revised plan against the first circuit, and U1
-to U6 from a review of the built sensor after its front-end core was drawn.
+to U7 from a review of the built sensor after its front-end core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,10 @@ to U6 from a review of the built sensor after its front-end core was drawn.
      - The settle bench also holds phi1 and reads the drift of intp and intn.
      - the settle bench's printed leak_fa, plate_leak_fa and island_leak_fa
        at every corner
+   * - U7
+     - The ripple bench averages e_l and e_r over two ripple periods, and the
+       DAC samples one instant, so ripple locked to the clock shifts tt by up
+       to 515 mK (datasheet).
+     - minor
+     - The row is given as not met.
+     - pending: ripple_locked_to_clock
