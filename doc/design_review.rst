@@ -248,9 +248,9 @@ to U7 from a review of the built sensor after its front-end core was drawn.
      - the settle bench's printed leak_fa, plate_leak_fa and island_leak_fa
        at every corner
    * - U7
-     - The ripple bench averages e_l and e_r over two ripple periods, and the
-       DAC samples one instant, so ripple locked to the clock shifts tt by up
-       to 515 mK (datasheet).
+     - The ripple bench averages e_l and e_r over two ripple periods, but the
+       DAC samples once, so ripple locked to the clock shifts tt by up to
+       515 mK (datasheet).
      - minor
      - The row is given as not met.
      - pending: ripple_locked_to_clock
